@@ -1,0 +1,31 @@
+// Matched delay line of kept buffers
+module pestac_delay #(
+  parameter int STAGES = 4
+) (
+  input  logic in,
+  output logic out
+);
+
+  // The taps carry keep so synthesis leaves the buffer chain in place; the
+  // delay comes from the mapped cells and is zero in RTL simulation.
+  (* keep *) logic [STAGES:0] tap;
+
+  assign tap[0] = in;
+
+  for (genvar i = 0; i < STAGES; i++) begin : chain
+    (* keep *) pestac_buffer buffer (.in(tap[i]), .out(tap[i + 1]));
+  end
+
+  assign out = tap[STAGES];
+
+endmodule
+
+(* keep_hierarchy *)
+module pestac_buffer (
+  input  logic in,
+  output logic out
+);
+
+  assign out = in;
+
+endmodule
