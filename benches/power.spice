@@ -4,7 +4,7 @@ Pestac power bench: VDDA over two frames at 500 k conversions per second
 
 .control
 save i(vdda) v(vdda_source)
-tran 50p 6.06u
+tran 0.5n 6.06u
 * frames 1 and 2, edge 0 to edge 0
 meas tran supply_current avg i(vdda) from=2051.05n to=6051.05n
 meas tran supply_volts avg v(vdda_source) from=2051.05n to=6051.05n

@@ -83,6 +83,8 @@ def ramp_core_line(charge1=0, charge2=0, charge_ref=0, reset1=1, reset2=1, reset
         lines.append(f"v{name} {name} 0 {{{level}*vdd}}")
         if name.startswith("charge"):
             lines.append(f"v{name}_b {name}_b 0 {{{1 - level}*vdd}}")
+    lines.append("vnoise noise_in 0 dc 0 ac 1")
+    lines.append("rnoise noise_in 0 1k")
     lines.append("iiref iref 0 2.5u")
     lines.append("riref iref 0 20meg")
     lines.append(f"xcore vdda 0 iref charge1 charge1_b charge2 charge2_b charge_ref charge_ref_b reset1 reset2 reset_ref {vo1} {vo2} {vref} vbn ramp_core")
@@ -124,17 +126,18 @@ def reset_noise(folder, stage):
     node = {"1": "vo1", "2": "vo2", "ref": "vref"}[stage]
     body = ramp_core_line()
     log = run(folder, f"reset_{stage}", deck(f"reset noise {stage}", body,
-              [f"noise v({node}) vcharge1 dec 20 1 1e12", "setplot noise2", "print onoise_total"]))
-    return math.sqrt(printed(log, "onoise_total"))
+              [f"noise v({node}) vnoise dec 20 1 1e12", "setplot noise2", "print onoise_total"]))
+    # ngspice prints the integrated total as an rms voltage, and the spectra in V/sqrt(Hz).
+    return printed(log, "onoise_total")
 
 
 def source_noise(folder, stage, window_s, capacitance):
     """Current noise of a source in the charging state, its held node at mid-swing, through its window."""
-    node = {"1": "vo1", "ref": "vref"}[stage]
-    body = ramp_core_line(**{f"charge{stage}": 1, f"reset{stage}": 0, node: "held"})
+    node, suffix = {"1": ("vo1", "1"), "ref": ("vref", "_ref")}[stage]
+    body = ramp_core_line(**{f"charge{suffix}": 1, f"reset{suffix}": 0, node: "held"})
     body += ["vhold held 0 0.28", "hsense sense 0 vhold 1"]
     run(folder, f"source_{stage}", deck(f"source noise {stage}", body,
-        ["noise v(sense) vcharge1 dec 20 1 1e11", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+        ["noise v(sense) vnoise dec 20 1 1e11", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
          f"wrdata source_{stage}.dat onoise_spectrum"]))
     spectrum = read_wrdata(folder / f"source_{stage}.dat")
     frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"] ** 2
@@ -145,7 +148,7 @@ def source_noise(folder, stage, window_s, capacitance):
 def comparator_noise(folder):
     """Input-referred noise of the selected preamplifier at its crossing, 1 kHz to its bandwidth."""
     body = ramp_core_line(vo1="core_vo1", vo2="core_vo2", vref="core_vref")
-    body += ["vin vin 0 0.28", "vref_in vrefin 0 0.28", "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vstrobe strobe 0 0",
+    body += ["vin vin 0 dc 0.28 ac 1", "vref_in vrefin 0 0.28", "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vstrobe strobe 0 0",
              "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 comp comparator", "cvo2 vo2 0 250f"]
     output = os.environ.get("PESTAC_PREAMP_OUTPUTS", "xcomparator.out1p,xcomparator.out1n")
     plus, minus = output.split(",")

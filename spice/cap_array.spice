@@ -26,9 +26,10 @@ xcd3 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd4 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * ratio trim
-* CREF must carry four times the load that switch, reset, comparator input and wire put on
-* C1 and C2 (about 40 fF each), or the stage-to-reference slope ratio falls about 10 % short.
-xctrim CREF VSSA sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55 $ 119 fF: gain error under 2 %
+* CREF must carry four times the load that switch, reset, comparator input and wire put on C1 and C2.
+* The comparator's held input is a bootstrapped follower, so it loads C1 and C2 less than its gate area
+* suggests, while VREF also carries the park switches. The trim was sized from the whole channel at typical.
+xctrim CREF VSSA sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ 46 fF: gain error under 2 % with the comparator's own loads
 
 * top-plate straps
 * The bottom plates sit on VSSA, so their substrate capacitance is shorted and only the

@@ -39,7 +39,19 @@ xmp2 x CHARGE dump VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16
 xmp3 OUT CHARGE OUT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy: pedestal
 
 * reset
-xmr OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow: reset pedestal and droop
+* Four stage reset units on 4·Cs inject the same pedestal voltage as one unit on Cs, so the two cancel in the
+* code. They also drain the charge that the comparator's reference gate dumps when its pair unparks at edge 4
+* within the three edges before the ramp starts (time constant about 2 ns).
+xmr1 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr2 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr3 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr4 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* kickback compensation
+* The comparator's held input pulls its held node about 12 mV down between unpark and the crossing (at
+* typical). The falling reset gate puts the same step on the reference through this capacitor, so both
+* inputs start shifted alike and the code stays floor(delay/LSB), down to code 0.
+xckick RESET OUT sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 7.5 fF: 1.8 V step on 1.12 pF gives -12 mV
 
 * dump sink
 xmd dump VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 IbiasN units, same dump level as the stage

@@ -19,7 +19,7 @@ xreset2 VDDA VSSA RESET2 reset2_gate reset2_gate_b gate_driver
 xreset_ref VDDA VSSA RESET_REF reset_ref_gate reset_ref_gate_b gate_driver
 
 * clock and comparator
-xclock VDDA VSSA CLK strobe clock_buffer
+xclock VDDA VSSA CLK PARK1 PARK2 strobe clock_buffer
 xcomparator VDDA VSSA vbn vo1 vo2 vref strobe PARK1 PARK2 COMP comparator
 
 * estimated wire loads
