@@ -3,10 +3,6 @@
 .include logic_cosim.spice
 .include spad.spice
 
-* solver
-* reltol 3e-3 runs the 9 us channel a quarter faster and moves a held voltage by 0.14 mV (0.04 LSB) at typical.
-.option reltol=3e-3
-
 * supplies
 * The SPAD front-end runs from a supply of its own, so the VDDA current is the channel's alone.
 vdda vdda_source 0 {vdd}

@@ -54,3 +54,65 @@ CHARGE race in zero-delay RTL
 
 ``event`` is a keyword
    SystemVerilog reserves ``event``, so the port is the escaped identifier ``\event``.
+
+Comparator and drivers
+----------------------
+
+Comparator schematic not self-contained
+   The first comparator instantiated the clock buffer, which the channel already places in front of it, so
+   signoff could not read the comparator as a cell of its own. The comparator now takes the buffered strobe.
+
+Tail current short at ss_cold
+   With L = 0.5 um the tail mirror gives 7.1 uA at the 0.34 V it has at ss_cold. An L = 1 um tail gave
+   8.9 uA, but its larger well capacitance kicked a 0.05 V held node by -36 mV and set COMP early. The
+   L = 0.5 um tail stays, at 7.1 to 8.3 uA (comparator bench).
+
+Parked pair read as "VREF above"
+   A strobe that overlapped the release of PARK could set COMP from the parked pair. While both pairs are
+   parked, the latch inputs are now forced to a low decision.
+
+Gate driver rise against fall
+   With 2:1 pfets the driver's rise and fall delays differed by 24 ps at tt and 47 ps at ss_cold, which is
+   a CHARGE width error. Wider pfets bring it to 14 ps, with 5 ps between OUT and OUT_B (gate_driver bench).
+
+Kickback on the held node
+   Between unpark and the crossing the held device's drain falls by half the tail current times its load,
+   and its gate-drain overlap pulls the held node down 10 to 16 mV (comparator bench, all corners). In
+   the first whole-channel run this and a slow reference reset (below) made the 2 ns codes read 6 LSB low.
+   A rework of the comparator (neutralising dummies, wells at VDDA, source followers before an NMOS latch)
+   took the kick to 2 to 3.5 mV but decided before the ramp at ss_cold with 0.05 V held, so it was not taken.
+   The kick is instead matched on the reference: a 7.5 fF capacitor from the falling RESET_REF gate puts
+   about -12 mV on VREF at the ramp start. It matches the kick at typical and leaves about +0.5 LSB at
+   ss_cold and -0.9 LSB at ff_hot, which the offset budget of ±0.5 LSB does not cover yet.
+
+Ramp start moved late, then back
+   Starting the ramp three counts late took the kickback offset back for most codes, but a held level
+   below the kick already loses to VREF = 0 before the ramp starts, so codes 0 to 2 merged into code 0 (RTL
+   testbench with the kick modelled). The ramp start stayed at edge 7, and the kick is matched on VREF.
+
+Channel
+-------
+
+VREF started 8 to 10 mV high
+   When a pair unparks, its reference gate dumps its charge onto VREF. One reset unit (about 8 ns on 1.1 pF)
+   left 8 to 10 mV of it at edge 7 (channel bench, tt). The reference reset is now four stage units, about
+   2 ns, whose injection on 4·Cs also cancels a stage's reset pedestal on Cs.
+
+Gain 6 % high with the real comparator
+   The first ratio trim (119 fF) assumed one input device of the comparator's size on every node. In the
+   channel the codes ran 6.4 % steep at typical. The trim is now 46 fF.
+
+Slow transient
+   The first channel run took 16 minutes for 9 us: the 50 ps print step capped the time step, and the latch
+   and clock buffer switched through the whole frame. The step is now 0.5 ns and the strobe is gated to the
+   window in which a pair is unparked, which brings a channel run to about 10 minutes at typical.
+
+Looser solver tolerance tried and dropped
+   With reltol 3e-3 a 3 us trial ran a quarter faster and moved a held voltage by only 0.14 mV, but in the
+   whole channel the two identical stages then read 11 and 13 at 2 ns, and their pin delays differed by
+   5 ps. The default reltol of 1e-3 gives both stages the same codes, so the decks keep it.
+
+Reset noise read as its square root
+   ngspice prints the integrated noise of a .noise run as an rms voltage, and the first noise script took
+   its square root again, so the reset terms read 10.9 mV. The script now takes the value as printed, and
+   the stage reset term reads 118 uV against 119 uV of kT/C for the 290 fF on the held node.

@@ -108,8 +108,20 @@ Offset
 
 The code is floor(delay/LSB) when the reference starts one count before GRAY 0. What moves it is the CHARGE
 width against the pin delay (rise against fall delay of the logic and gate drivers), Mp1's charge injection
-left after Mp3, and the comparator's systematic offset. Together they must stay within ±0.5 LSB (78 ps,
-2 mV) at every corner.
+left after Mp3, the reset pedestals, and the comparator's systematic offset. Together they must stay within
+±0.5 LSB (78 ps, 2 mV) at every corner.
+
+=============================================  ================  ==============================================
+term                                           size              how it is held
+=============================================  ================  ==============================================
+gate driver rise against fall delay            14 ps worst       matched two-stage paths in each driver
+end-of-charge pedestal, after Mp3              +1.2 to +1.6 mV   half-size dummy in antiphase
+stage reset pedestal on Cs                     -3.3 to -5.3 mV   cancelled by four reset units on 4·Cs
+comparator kickback on the held node           -10 to -16 mV     matched by a 7.5 fF step onto VREF (-12 mV)
+=============================================  ================  ==============================================
+
+The kickback is the one term that the first cut does not hold within budget. It is matched at typical only,
+and the rest (about +0.5 LSB at ss_cold, -0.9 LSB at ff_hot) must come out of the comparator itself.
 
 Droop
 -----

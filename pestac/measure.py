@@ -220,7 +220,9 @@ def linearity_figures(found):
     """FSR and INL of each stage from its seven conversions."""
     figures = {}
     for stage in (1, 2):
-        picked = [nearest(found, stage, delay, tolerance_ns=LSB_NS) for delay in LINEARITY_DELAYS_NS]
+        # The SPAD model's own delay moves the pin delays by up to 0.3 ns over the corners, so each is picked
+        # within 0.5 ns of its nominal value (they lie 2.8 ns apart), and the fit uses the measured delays.
+        picked = [nearest(found, stage, delay, tolerance_ns=0.5) for delay in LINEARITY_DELAYS_NS]
         delays, codes = [one.delay_ns for one in picked], [one.code for one in picked]
         figures[f"fsr_stage{stage}_ns"] = fsr_ns(delays, codes)
         figures[f"inl_stage{stage}_lsb"] = inl_lsb(delays, codes)

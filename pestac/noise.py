@@ -149,7 +149,7 @@ def comparator_noise(folder):
     """Input-referred noise of the selected preamplifier at its crossing, 1 kHz to its bandwidth."""
     body = ramp_core_line(vo1="core_vo1", vo2="core_vo2", vref="core_vref")
     body += ["vin vin 0 dc 0.28 ac 1", "vref_in vrefin 0 0.28", "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vstrobe strobe 0 0",
-             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 comp comparator", "cvo2 vo2 0 250f"]
+             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 comp comparator", "vvo2 vo2 0 0.28"]
     output = os.environ.get("PESTAC_PREAMP_OUTPUTS", "xcomparator.out1p,xcomparator.out1n")
     plus, minus = output.split(",")
     log = run(folder, "comparator", deck("comparator noise", body,

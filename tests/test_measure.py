@@ -321,3 +321,16 @@ def test_file_with_too_few_names_fails(tmp_path):
     path.write_text("time\n0 0\n1e-9 1\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(path)
+
+
+def test_linearity_picks_shifted_delays_and_fails_on_a_missing_one():
+    # Every delay 0.3 ns short, as the SPAD's slower edge makes it at ss_cold: still found, and fitted as measured.
+    photons, frame = [], 100e-9
+    for index, delay in enumerate([one - 0.3 for one in measure.LINEARITY_DELAYS_NS] * 2):
+        fall = 15e-9 + 20e-9 * round((frame + 200e-9 - 15e-9) / 20e-9)
+        photons.append((1 if index < 7 else 2, fall - delay * 1e-9, int(delay / measure.LSB_NS)))
+        frame += 2e-6
+    found = measure.conversions(synthetic_run(photons, end=frame + 1.5e-6), VDD)
+    assert measure.linearity_figures(found)["fsr_stage1_ns"] == pytest.approx(20.0, rel=0.02)
+    with pytest.raises(MeasurementError):
+        measure.linearity_figures([one for one in found if not (one.stage == 2 and one.delay_ns > 17)])
