@@ -10,23 +10,28 @@ include mk/logic.mk
 include mk/stages.mk
 include mk/comparator.mk
 
+# Python packages of the measurement code, installed once
+build/.python-ready: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
 # Whole channel at typical, printing the codes of its delays
-typ: rtl
+typ: rtl build/.python-ready
 	$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 0 -j $(JOBS) --out build/sim/typ
 
-corners: rtl
+corners: rtl build/.python-ready
 	$(SIGNOFF) sim signoff/pestac.toml channel linearity noise --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/sim/corners
 
-mc: rtl
+mc: rtl build/.python-ready
 	$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 30 -j $(JOBS) --out build/sim/mc
 
 # Tests, then sign-off of every configuration
 test: pytest rtl-test signoff
 
-pytest:
+pytest: build/.python-ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl build/.python-ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
