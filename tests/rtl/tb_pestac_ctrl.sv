@@ -399,7 +399,7 @@ module tb_pestac_ctrl;
       automatic int converter = 1 - (f % 2);
       automatic int wanted_stage = converter + 1;
       spacing = reset_ref_fall_edge[f] - park_fall_edge[converter][f];
-      verdict($sformatf("park lead, frame %0d", f),
+      verdict($sformatf("park ahead of reset, frame %0d", f),
               park_fall_edge[converter][f] >= 0 && spacing >= 3,
               $sformatf("PARK%0d fell at edge %0d, RESET_REF at edge %0d",
                         wanted_stage, park_fall_edge[converter][f], reset_ref_fall_edge[f]));

@@ -6,7 +6,8 @@ proportional to the delay. In the next 2 us frame a reference ramp forty times s
 160 MHz Gray count is strobed into a bank, which turns 0 to 20 ns into a 7-bit code with a 156.25 ps LSB, at
 500 k measurements per second. Two charging stages take turns, so one observes while the other converts.
 
-The charge switch is the design's technique (Stoppa et al., section II): the cascoded PMOS source always
+The charge switch is the design's technique, from section II of "A 32x32-Pixel Array with In-Pixel Photon
+Counting and Arrival Time Measurement in the Analog Domain" (see References): the cascoded PMOS source always
 conducts, and three transistors (Mp1 onto Cs, Mp2 onto a dump node held by an IbiasN sink, and Mp3, a
 half-size dummy) steer it, so the source's drain node sits at the same voltage in both states and only Mp1's
 channel charge reaches Cs.
