@@ -150,10 +150,9 @@ def comparator_noise(folder):
     body = ramp_core_line(vo1="core_vo1", vo2="core_vo2", vref="core_vref")
     body += ["vin vin 0 dc 0.28 ac 1", "vref_in vrefin 0 0.28", "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vstrobe strobe 0 0",
              "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 comp comparator", "vvo2 vo2 0 0.28"]
-    output = os.environ.get("PESTAC_PREAMP_OUTPUTS", "xcomparator.out1p,xcomparator.out1n")
-    plus, minus = output.split(",")
+    plus, minus = "xcomparator.out1p", "xcomparator.out1n"
     log = run(folder, "comparator", deck("comparator noise", body,
-              [f"ac dec 20 1k 1e11", f"let gain = abs(v({plus})-v({minus}))", "let low = gain[0]",
+              ["ac dec 20 1k 1e11", f"let gain = abs(v({plus})-v({minus}))", "let low = gain[0]",
                "meas ac bandwidth when gain=low*0.7071 fall=1", "print low",
                f"noise v({plus},{minus}) vin dec 20 1k 1e11", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata comparator.dat inoise_spectrum"]))
