@@ -2,13 +2,37 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+, := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+RESULTS := results
+
 .PHONY: typ corners mc test pytest signoff core model flow datasheet clean
+
+# Sweep record
+# A sweep's printed lines and signoff's table go to $(RESULTS)/NAME.md whether it passes or fails, and make
+# exits with the sweep's status. $(1) is the name, $(2) the out folder and $(3) the command.
+define record
+	@mkdir -p $(RESULTS) $(dir $(2))
+	@rm -f $(2)/spec/table.md $(2)/spec/values.csv
+	@{ $(3) 2>&1; echo "exit status $$?"; } | tee $(2).log
+	@{ echo "# make $(1)"; echo; \
+	   echo "Command: \`$(strip $(3))\`, on $$(git describe --always --dirty 2>/dev/null || echo 'no git'), $$(tail -n 1 $(2).log)."; \
+	   echo; echo "## Printed"; echo; echo '```'; sed '$$d' $(2).log; echo '```'; \
+	   echo; echo "## Table"; echo; \
+	   if [ -f $(2)/spec/table.md ]; then cat $(2)/spec/table.md; else echo "signoff left no table."; fi; \
+	   echo; echo "## Values"; echo; echo '```'; \
+	   if [ -f $(2)/spec/values.csv ]; then cat $(2)/spec/values.csv; else echo "signoff left no values."; fi; \
+	   echo '```'; } > $(RESULTS)/$(1).md
+	@echo "recorded in $(RESULTS)/$(1).md"
+	@tail -n 1 $(2).log | grep -qx 'exit status 0'
+endef
 
 include mk/logic.mk
 include mk/stages.mk
 include mk/comparator.mk
+include mk/core.mk
+include mk/crossings.mk
 
 # Python packages of the measurement code, installed once
 build/.python-ready: requirements.txt
@@ -17,13 +41,13 @@ build/.python-ready: requirements.txt
 
 # Whole channel at typical, printing the codes of its delays
 typ: rtl build/.python-ready
-	$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 0 -j $(JOBS) --out build/sim/typ
+	$(call record,typ,build/sim/typ,$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 0 -j $(JOBS) --out build/sim/typ)
 
 corners: rtl build/.python-ready
-	$(SIGNOFF) sim signoff/pestac.toml channel linearity noise --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/sim/corners
+	$(call record,corners,build/sim/corners,$(SIGNOFF) sim signoff/pestac.toml channel linearity noise --corner tt$(,)ss_cold$(,)ff_hot --samples 0 -j $(JOBS) --out build/sim/corners)
 
 mc: rtl build/.python-ready
-	$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 30 -j $(JOBS) --out build/sim/mc
+	$(call record,mc,build/sim/mc,$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 30 -j $(JOBS) --out build/sim/mc)
 
 # Tests, then sign-off of every configuration
 test: pytest rtl-test signoff
@@ -31,7 +55,7 @@ test: pytest rtl-test signoff
 pytest: build/.python-ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/.python-ready
+signoff: rtl core build/.python-ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
@@ -39,7 +63,7 @@ signoff: rtl build/.python-ready
 	done; exit $$status
 
 # Steps not built yet: each fails, and its rows stand in signoff/pending.
-core model flow datasheet:
+model flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

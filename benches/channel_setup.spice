@@ -14,11 +14,11 @@ iiref iref 0 2.5u
 riref iref 0 20meg
 
 * timing sources through 100 ohm
-* CLK rises at 1.05 ns + k 6.25 ns, so edge 0 of frame n is at 51.05 ns + n 2 us.
-* FRAME rises half a period before it and STOP falls at 2.75 ns + m 20 ns.
+* CLK rises at 1.05 ns + k 6.25 ns, so edge 0 of frame n is at 51.05 ns + n frame_period.
+* FRAME rises half a period before it and STOP falls at 2.75 ns + m 20 ns. Each deck sets frame_period.
 vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
 vstop stop_source 0 pulse({vdd} 0 2.7n 100p 100p 9.9n 20n)
-vframe frame_source 0 pulse(0 {vdd} 47.875n 100p 100p 6.15n 2u)
+vframe frame_source 0 pulse(0 {vdd} 47.875n 100p 100p 6.15n {frame_period})
 vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rclk clk_source clk 100
 rstop stop_source stop 100
@@ -46,3 +46,10 @@ crst rst_n 0 10f
 ccomp comp 0 10f
 cpark1 park1 0 5f
 cpark2 park2 0 5f
+
+* power-up
+* The held nodes float in the operating point, before the logic drives the resets, and gmin leaves them
+* near 1.1 V. Their followers then start far from their state and kick the follower bias, which took
+* about 300 ns to recover and moved the first observed held voltage by -6 mV. The capacitors start
+* discharged, as they are after power-up.
+.ic v(xchan.vo1)=0 v(xchan.vo2)=0 v(xchan.vref)=0

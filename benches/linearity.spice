@@ -2,7 +2,10 @@ Pestac linearity bench: seven delays on each stage, on transistors with the logi
 .include channel_setup.spice
 .include linearity_photons.spice
 
+.param frame_period=2u
+
 .control
+option klu
 save v(event) v(stop) v(frame) v(charge1) v(charge2) v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5) v(code1_6) v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(hit1) v(hit2)
 tran 0.5n 29.15u
 set wr_singlescale

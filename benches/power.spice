@@ -2,7 +2,10 @@ Pestac power bench: VDDA over two frames at 500 k conversions per second
 .include channel_setup.spice
 .include power_photons.spice
 
+.param frame_period=2u
+
 .control
+option klu
 save i(vdda) v(vdda_source)
 tran 0.5n 6.06u
 * frames 1 and 2, edge 0 to edge 0

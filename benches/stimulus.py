@@ -4,7 +4,9 @@ import math
 from pathlib import Path
 
 CLK_NS = 6.25
-FRAME_NS = 2000.0
+# Frame periods set by frame_period in each deck. The channel bench converts in 160-edge frames, which still end
+# after edge 138 and keep CLK and STOP in the same phase at every frame start (1000 ns is ten STOP periods).
+FRAME_NS = {"channel": 1000.0, "linearity": 2000.0, "power": 2000.0}
 # Edge 0 of frame 0: the CLK edge that samples the first FRAME pulse of benches/channel_setup.spice.
 FIRST_EDGE_NS = 51.05
 STOP_FIRST_FALL_NS = 2.75
@@ -16,13 +18,13 @@ LSB_NS = 20.0 / 128
 LINEARITY_DELAYS_NS = [(6.5 + 18 * k) * LSB_NS for k in range(7)]
 
 
-def edge_ns(frame, edge):
-    return FIRST_EDGE_NS + frame * FRAME_NS + edge * CLK_NS
+def edge_ns(frame, edge, frame_ns):
+    return FIRST_EDGE_NS + frame * frame_ns + edge * CLK_NS
 
 
-def photon_ns(frame, edge, delay_ns):
+def photon_ns(frame, edge, delay_ns, frame_ns):
     """PHOTON time whose EVENT comes after the given edge, delay_ns before a falling STOP."""
-    earliest = edge_ns(frame, edge) + 1.0 + delay_ns
+    earliest = edge_ns(frame, edge, frame_ns) + 1.0 + delay_ns
     fall = STOP_FIRST_FALL_NS + STOP_NS * math.ceil((earliest - STOP_FIRST_FALL_NS) / STOP_NS)
     return fall - delay_ns - SPAD_DELAY_NS
 
@@ -44,22 +46,23 @@ def pwl(times_ns):
 def channel():
     """Frames 0 to 3: 18 and 2 ns on stage 1, 2 and 18 ns on stage 2, so a 2 ns conversion follows an
     18 ns one of the other stage. Frame 4 has no photon."""
-    return [photon_ns(frame, 40, delay) for frame, delay in enumerate([18.0, 2.0, 2.0, 18.0])]
+    frame_ns = FRAME_NS["channel"]
+    return [photon_ns(frame, 40, delay, frame_ns) for frame, delay in enumerate([18.0, 2.0, 2.0, 18.0])]
 
 
 def linearity():
     """Seven delays on each stage, stage 1 in the even frames. The longest delay sits at edge 1, so its
     charge is held for the longest time before conversion."""
-    times = []
+    frame_ns, times = FRAME_NS["linearity"], []
     for frame in range(14):
         index = frame // 2
         edge = 1 if index == 6 else 20 + 40 * index
-        times.append(photon_ns(frame, edge, LINEARITY_DELAYS_NS[index]))
+        times.append(photon_ns(frame, edge, LINEARITY_DELAYS_NS[index], frame_ns))
     return times
 
 
 def power():
-    return [photon_ns(frame, 40, 10.0) for frame in range(3)]
+    return [photon_ns(frame, 40, 10.0, FRAME_NS["power"]) for frame in range(3)]
 
 
 def main():

@@ -24,6 +24,21 @@ Stage-to-reference slope ratio 10 % short
    119 fF MIM unit on CREF now carries four times the stage's load, and the gain error is -1.6 % to +1.9 %
    over the corners (ramp_core, comparator input modelled by one device of its size).
 
+Gain moved with the corner
+   In the first whole channel the full-scale range ran from 19.65 ns at ss_cold to 21.04 ns at ff_hot. The
+   core alone, with ammeters between each stage and its capacitors, holds its ratio within 0.7 % over the
+   three corners (40.94, 40.83 and 40.66 at ss_cold, tt and ff_hot), so the move came from the comparator's
+   loads: its PMOS input pair loaded each node through a gate whose state followed the held level and the
+   corner, and VREF carried the same single device as each 250 fF node. The new comparator puts one
+   follower on each held node and four on VREF, so its load scales with the capacitors as 1 to 4, and the
+   trim now covers only the switch, reset and wiring capacitance. On the extracted core with the
+   comparator as its load (core_ramps) the range is 20.13, 20.26 and 20.42 ns with the old 46 fF trim, and
+   19.98 ns at typical with the 62 fF trim now drawn.
+
+Input strap shorter than the rules allow
+   The IREF strap of the bias was res_high_po at L = 0.5 um, which Magic's full rules refuse (the kit's
+   own generator fails the same rule). It is 0.52 um now, drawn and simulated alike.
+
 Zero-current state in the bias
    A VBN branch cascoded by VBC, with the VBC branch sunk from VBN, can rest with no current. The VBC branch
    sink is fed from a separate branch without a cascode.
@@ -75,6 +90,34 @@ Gate driver rise against fall
    With 2:1 pfets the driver's rise and fall delays differed by 24 ps at tt and 47 ps at ss_cold, which is
    a CHARGE width error. Wider pfets bring it to 14 ps, with 5 ps between OUT and OUT_B (gate_driver bench).
 
+Comparator input rebuilt on followers
+   The first cut's PMOS pair changed state between the charge and the decision (above). The comparator now has
+   a PMOS follower on each held node and four on VREF, each with its own 2.5 uA source, always-on NMOS pairs
+   steered by cascodes to the loads or to VDDA, and an NMOS latch. Its first versions failed as follows
+   (comparator bench, schematic):
+
+   - The reference reached the latch 6.7 to 8 ns late, 4 to 5 mV, because its followers must charge their
+     output at the ramp's slope and the pair's moving common source drags the held side. A constant sink of
+     about 190 nA on each held-side follower output now leads by the same amount. As a PMOS source on VREF the
+     lead lost tracking at ss_cold with 0.56 V held, and as one narrow device (W=0.42 L=10) its ratio moved
+     with the corner, so it is a stack of W=1 units on VBN.
+   - The latch drove its load nodes from 1.24 to 2.33 V and shook the follower outputs by 30 mV. Cascodes
+     between the pairs and the loads cut that to 0.16 mV.
+   - Selecting a pair by switching its tail dropped the held node 66 mV at unpark, with a 220 ns recovery
+     through the follower bias. The pairs now run all the time and only their drain current is steered.
+   - The offset sigma was 3.8 to 4 mV with the latch's cross pair behind a gain of about 3. A wider pair, 55
+     kOhm loads and a larger latch bring it to 1.93 and 2.01 mV, still over the 1.5 mV aimed at.
+   - With L = 1 um latch devices the decision took 3.3 to 3.9 ns against 3.0 ns of CLK high. L = 0.5 um
+     gives 1.1 to 2.3 ns.
+
+First held voltage after power-up 6 mV low
+   In the channel bench the first observed held voltage read 6.7 mV below the later ones (schematic, tt), and
+   its code one to three LSB low. The held nodes float in the operating point, before the logic drives the
+   resets, and gmin left them near 1.1 V. When the resets pulled them down, the followers' sources fell
+   0.9 V and kicked the follower bias by 15 mV, which recovered over about 300 ns while VREF sat in reset,
+   so only the floating held node took the follower's change of Vsg through its gate capacitance. The
+   channel benches now start the three held nodes discharged, as they are after power-up.
+
 Kickback on the held node
    Between unpark and the crossing the held device's drain falls by half the tail current times its load,
    and its gate-drain overlap pulls the held node down 10 to 16 mV (comparator bench, all corners). In
@@ -83,7 +126,8 @@ Kickback on the held node
    took the kick to 2 to 3.5 mV but decided before the ramp at ss_cold with 0.05 V held, so it was not taken.
    The kick is instead matched on the reference: a 7.5 fF capacitor from the falling RESET_REF gate puts
    about -12 mV on VREF at the ramp start. It matches the kick at typical and leaves about +0.5 LSB at
-   ss_cold and -0.9 LSB at ff_hot, which the offset budget of ±0.5 LSB does not cover yet.
+   ss_cold and -0.9 LSB at ff_hot, which the offset budget of ±0.5 LSB does not cover yet. The capacitor was
+   removed when the comparator input was rebuilt on followers.
 
 Ramp start moved late, then back
    Starting the ramp three counts late took the kickback offset back for most codes, but a held level

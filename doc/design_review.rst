@@ -6,6 +6,11 @@ writing it. Each reading worked concrete cases through the plan (headroom, range
 benches' run time) and reported only faults that it could show with a failing case. The plan was fixed, and no
 limit was eased. A second reading of the plan later added the cases 11 and 12, again by reading alone.
 
+The first cut was then read against its netlists and channel waveforms (cases 13 to 19), and the new
+comparator input structure got a review of its own, by a reading that had no part in it and was given the
+specification and the comparator's netlists only (cases 20 to 24). That reading ran eight scratch ngspice
+decks of its own at tt, ss_cold, ff_hot and ss, -20 C, 1.7 V with low resistors and capacitors.
+
 The table keeps each failing case, its severity, the fix, and the test or run that now covers it. "Not yet
 covered" means that the part the case needs is not built, and the case stands in ``signoff/pending`` until it is.
 
@@ -102,3 +107,92 @@ covered" means that the part the case needs is not built, and the case stands in
      - Both paths are built from matched cells that the flow keeps, and the gate-level run measures CHARGE
        width minus delay at slow, typical and fast corners against the 78 ps offset budget.
      - not yet covered: needs the routed logic and its gate-level run.
+   * - 13
+     - While a stage charged, its PMOS pair was parked and the held device carried the whole tail. At unpark the
+       common source and the wells fell with VREF, the held node dropped 50 to 77 mV and was still 9 to 13 mV
+       low at the crossing. A 7.5 fF capacitor from RESET_REF matched this at typical only (+0.5 LSB at
+       ss_cold, -0.9 LSB at ff_hot), and the first conversion of a stage that never observed read 4 to 5.
+     - serious
+     - The capacitor is gone. Each held node drives a PMOS follower with its own constant current, VREF drives
+       four, and an NMOS pair for each stage, switched by its tail, sits behind them on cascoded loads with an
+       NMOS latch. The held node sees the same device state at the end of the charge and at the decision.
+     - comparator bench (move of the held node at 0.05, 0.3 and 0.56 V held, three corners); comparator_channel
+       bench (move at each decision in the channel); channel bench.
+   * - 14
+     - The code spread was 1.69 to 1.75 LSB against 1.5, mostly shared by both stages: latch devices of
+       0.075 and 0.15 um² behind a preamplifier gain of about 5.
+     - serious
+     - The comparator's offset and the ramp core's start and slope were measured alone over 30 samples each
+       (doc/error_budget.rst, section Measured spread), and the latch sits behind the new pair and its larger
+       devices.
+     - comparator_offset bench with 30 samples; core_ramps with 30 samples; the four spread rows.
+   * - 15
+     - FSR ran from 19.65 ns at ss_cold to 21.04 ns at ff_hot, 0.56 ns from the limit before any layout.
+     - serious
+     - The core's own ratio moves 0.7 % over the corners. The move came from the comparator's input, which
+       loaded each node through a gate whose state followed the held level. The new comparator loads VREF
+       with four followers and each held node with one, and the trim (62 fF) was sized again on the extracted
+       core.
+     - core_ramps on the extracted core (core_fsr at three corners); linearity bench.
+   * - 16
+     - CI took 64 minutes (408 CPU-minutes), and 30 channel samples alone are about 235 CPU-minutes, so the
+       30-minute aim cannot be met with 30 samples.
+     - moderate
+     - KLU in the transient decks, fewer saved nodes, and 160-edge frames in the channel bench (the linearity
+       bench keeps the 2 us frame and the longest hold). The missed aim is written down in doc/ci_time.rst.
+     - doc/ci_time.rst, with the runs that made each figure.
+   * - 17
+     - The clock buffer and the comparator each computed NAND(PARK1, PARK2).
+     - minor
+     - The clock buffer makes WINDOW once, and the comparator clears its output latch from it.
+     - channel bench; the planted fault window_on_park1_only breaks that gate and must fail function_typ.
+   * - 18
+     - Four 40 x 40 um MIM capacitors (12.8 pF) on VBP would take about 6,400 um² of the drawn core.
+     - moderate
+     - In the noise bench at typical, 12.8 pF gave 19.0 ps, 3.2 pF 19.2 ps, 0.8 pF 19.3 ps and none 19.4 ps,
+       because the source gates already put about 9 pF on VBP. One 20 x 20 um capacitor (0.8 pF) is kept.
+     - noise bench (timing_noise) at three corners.
+   * - 19
+     - doc/plot_channel.py imports matplotlib, which requirements.txt did not list.
+     - minor
+     - requirements.txt lists every package that the project's scripts import (numpy, pytest, matplotlib,
+       klayout), and make installs it before any script runs.
+     - make's build/.python-ready step in CI.
+   * - 20
+     - Four followers load VREF, and at the ramp start they lag it. 12.5 ns after release VREF is 0.80 mV
+       (tt), 0.98 mV (ss, -20 C, 1.7 V, low R and C) and 1.00 mV (ff_hot) below an unloaded 4·Cs, which puts
+       +0.88, +0.89 and -0.95 mV of offset on low codes, over the comparator's 0.75 mV share.
+     - moderate
+     - Not mended yet: less follower gate capacitance or more follower current. The comparator bench must
+       measure against unloaded copies of Cs and 4·Cs to show it.
+     - open, listed in signoff/pending (comparator_review).
+   * - 21
+     - The held node's follower cannot track a 25 V/us charge: its Vsg falls by about 0.1 V during a 20 ns
+       charge, so the held node ends 52 to 70 mV low and creeps back over about 90 ns. The end value does
+       not depend on the path, and the earliest decision after a charge of D comes (5 + D/LSB) counts later,
+       so no code error came of it, but the rule as written (same state at the end of the charge and at the
+       decision) is not met.
+     - moderate
+     - Not mended yet: about 2.3 uA more follower current, or the rule restated against the state at reset
+       release with a bench case that ends a 25 V/us charge at edge 3.
+     - open, listed in signoff/pending (comparator_review).
+   * - 22
+     - At ss, -20 C, 1.7 V with low R and C the latch's decide nodes sag to about 0.6 V and regenerate with a
+       0.63 to 0.93 ns time constant, so inputs under about 0.9 mV at the comparator input are not resolved
+       within the 3.12 ns strobe and the output latch's release race decides (+0.11 to +0.23 mV).
+     - moderate
+     - Not mended yet: stronger regeneration, and set and reset detectors that trip well below 0.6 V.
+     - open, listed in signoff/pending (comparator_review).
+   * - 23
+     - The window opens 0.6 ns after a CLK edge, so the first strobe after unpark lasts 2.5 ns, finds the
+       preamplifier still balanced, and sets COMP at tt and ff_hot until strobe 5.
+     - minor
+     - None needed: the logic reads COMP from edge 9 only (FIRST_VOTE in rtl/pestac_ctrl.sv).
+     - channel bench at 2 ns; RTL testbench.
+   * - 24
+     - At ff, 85 C, 1.9 V with 0 V held the pair's tail has 4 mV above its saturation voltage, its current is
+       8.47 uA against 9.09 uA at 0.56 V held, and the preamplifier's gain falls from 4.4 to 2.9.
+     - minor
+     - Not mended yet: a wider tail mirror or a higher pair common mode.
+     - open, listed in signoff/pending (comparator_review).
+

@@ -84,6 +84,34 @@ overdrive is 0.62 %. The stage averages ten units but the reference has one, so 
 √1.1 times the unit's: 0.65 % with 40 um² units and 0.53 % with 60 um² units. We budget the 60 um² unit,
 because with 40 um² the 18 ns spread alone would take 0.75 LSB.
 
+Measured spread
+---------------
+
+The two parts of the channel that the stages share were measured alone over the 30 fixed-seed mismatch
+samples at tt, on the schematic, and the budget above is set beside them. The ramp core was run with an
+ideal comparison (the code is the time at which VREF passes the held level, over 6.25 ns), loaded by one
+PMOS follower of 1 uA on each node, and the comparator with a slow reference sweep (comparator_offset,
+0.1 mV resolution).
+
+=============================================  ============  ============  ============  ============
+term (sigma over 30 samples, tt)               budget 2 ns   measured      budget 18 ns  measured
+=============================================  ============  ============  ============  ============
+ramp core, stage 1 (start, pedestals, ratio)   0.17 LSB      0.14 LSB      0.63 LSB      0.87 LSB
+ramp core, stage 2                             0.17 LSB      0.18 LSB      0.63 LSB      0.94 LSB
+comparator threshold, stage 1 path             0.67 LSB      0.49 LSB      0.67 LSB      0.49 LSB
+comparator threshold, stage 2 path             0.67 LSB      0.51 LSB      0.67 LSB      0.51 LSB
+=============================================  ============  ============  ============  ============
+
+The core's figures come from an earlier version of the core_ramps deck, run from signoff/pestac.toml as
+``signoff sim signoff/pestac.toml core_ramps --corner tt --samples 30`` with the 46 fF trim (the core's
+full-scale range has a sigma of 0.155 ns, 0.78 %), and the comparator's from ``signoff sim
+signoff/pestac.toml comparator_offset --corner tt --samples 30`` (1.93 and 2.01 mV, of which about 1.7 mV is
+shared by both paths). The current ratio spreads more than the 0.53 % budgeted, because the source units are
+39 um², not the 60 um² that the budget assumed. With quantisation the root sum of squares is about 0.6 LSB at
+2 ns and 1.1 LSB at 18 ns, under the 1.5 LSB of the spread rows. The comparator's 1.93 to 2.01 mV stays over
+the 1.5 mV that we aim at, and about 1.5 mV of its shared part is not explained by the device-by-device
+sensitivities.
+
 Gain error
 ----------
 
@@ -117,11 +145,12 @@ term                                           size              how it is held
 gate driver rise against fall delay            14 ps worst       matched two-stage paths in each driver
 end-of-charge pedestal, after Mp3              +1.2 to +1.6 mV   half-size dummy in antiphase
 stage reset pedestal on Cs                     -3.3 to -5.3 mV   cancelled by four reset units on 4·Cs
-comparator kickback on the held node           -10 to -16 mV     matched by a 7.5 fF step onto VREF (-12 mV)
+comparator move and systematic offset          -0.15 to 0.64 mV  followers on every input, always-on pairs
 =============================================  ================  ==============================================
 
-The kickback is the one term that the first cut does not hold within budget. It is matched at typical only,
-and the rest (about +0.5 LSB at ss_cold, -0.9 LSB at ff_hot) must come out of the comparator itself.
+The comparator's figure is the move of the held node from the end of the charge to the decision plus its
+threshold, in the comparator bench at 0.05, 0.3 and 0.56 V held and three corners. Its review found more at
+the ramp start (design review, case 20), which is still open.
 
 Droop
 -----

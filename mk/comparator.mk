@@ -7,14 +7,18 @@ COMPARATOR_CORNERS := tt ss_cold ff_hot
 COMPARATOR_RUNS := $(addprefix comparator-,$(COMPARATOR_CORNERS))
 GATE_DRIVER_RUNS := $(addprefix gate_driver-,$(COMPARATOR_CORNERS))
 
-.PHONY: comparator-corners gate_driver-corners $(COMPARATOR_RUNS) $(GATE_DRIVER_RUNS)
+.PHONY: comparator-corners comparator-offset gate_driver-corners $(COMPARATOR_RUNS) $(GATE_DRIVER_RUNS)
 
 comparator-corners: $(COMPARATOR_RUNS)
 gate_driver-corners: $(GATE_DRIVER_RUNS)
 
-# The clock buffer is inside the comparator, so its delay comes from the comparator bench.
+# The clock buffer feeds the comparator's latch, so its gating is exercised by the comparator bench.
 $(COMPARATOR_RUNS): comparator-%:
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) comparator --corner $* -j 2 --out build/sim/comparator-$*
+
+# Threshold of each stage's path over the 30 fixed-seed mismatch samples at typical
+comparator-offset:
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) comparator_offset --corner tt --samples 30 -j 3 --out build/sim/comparator-offset
 
 $(GATE_DRIVER_RUNS): gate_driver-%:
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) gate_driver --corner $* -j 2 --out build/sim/gate_driver-$*

@@ -12,8 +12,9 @@ LSB_NS = 20.0 / 128
 CODES = 128
 BITS = 7
 
-# Both banks are read this long after the start of the conversion frame, past edge 137.
-READ_AFTER_FRAME_NS = 1000.0
+# Both banks are read this long after the start of the conversion frame: 40 ns past edge 137, and ahead of the
+# next FRAME in frames down to 150 edges (937.5 ns).
+READ_AFTER_FRAME_NS = 900.0
 # A stage takes its photon when its CHARGE rises this soon after EVENT.
 CHARGE_WINDOW_NS = 5.0
 
@@ -184,6 +185,9 @@ def conversions(wave, vdd):
         if not len(next_frames):
             raise MeasurementError(f"no frame follows the EVENT at {event * 1e9:.3f} ns, so it is never converted")
         read = next_frames[0] + READ_AFTER_FRAME_NS * 1e-9
+        if len(next_frames) > 1 and next_frames[1] <= read:
+            raise MeasurementError(f"the frame at {next_frames[0] * 1e9:.3f} ns ends before its banks can be read "
+                                   f"at {read * 1e9:.3f} ns")
         bits = [value_at(time, column(wave, f"code{stage}_{bit}"), read) for bit in range(BITS)]
         code = code_from_levels(bits, vdd)
         hit = bool(logic_level(value_at(time, column(wave, f"hit{stage}"), read), vdd))

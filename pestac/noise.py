@@ -145,20 +145,42 @@ def source_noise(folder, stage, window_s, capacitance):
     return windowed_voltage(frequency[keep], density[keep], window_s, capacitance)
 
 
-def comparator_noise(folder):
-    """Input-referred noise of the selected preamplifier at its crossing, 1 kHz to its bandwidth."""
+# Preamplifier outputs that the latch reads, and the crossing level of the noise run
+COMPARATOR_OUTPUTS = ("xcomparator.drain_held", "xcomparator.drain_ref")
+CROSSING_V = 0.28
+
+
+def comparator_lines():
+    """Comparator at its crossing with stage 1 selected: body lines and control lines of the noise deck.
+
+    The held input is the noise input, VREF sits at the same level, and the latch is held in reset, so the
+    followers, the pair, its cascodes and loads all make noise as they do just before a strobe.
+    """
+    plus, minus = COMPARATOR_OUTPUTS
     body = ramp_core_line(vo1="core_vo1", vo2="core_vo2", vref="core_vref")
-    body += ["vin vin 0 dc 0.28 ac 1", "vref_in vrefin 0 0.28", "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vstrobe strobe 0 0",
-             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 comp comparator", "vvo2 vo2 0 0.28"]
-    plus, minus = "xcomparator.out1p", "xcomparator.out1n"
-    log = run(folder, "comparator", deck("comparator noise", body,
-              ["ac dec 20 1k 1e11", f"let gain = abs(v({plus})-v({minus}))", "let low = gain[0]",
+    body += [f"vin vin 0 dc {CROSSING_V} ac 1", f"vref_in vrefin 0 {CROSSING_V}", f"vvo2 vo2 0 {CROSSING_V}",
+             "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vwindow window 0 {vdd}", "vstrobe strobe 0 0",
+             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 window comp comparator"]
+    control = ["ac dec 20 1k 1e11", f"let gain = abs(v({plus})-v({minus}))", "let low = gain[0]",
                "meas ac bandwidth when gain=low*0.7071 fall=1", "print low",
                f"noise v({plus},{minus}) vin dec 20 1k 1e11", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
-               "wrdata comparator.dat inoise_spectrum"]))
+               "wrdata comparator.dat inoise_spectrum"]
+    return body, control
+
+
+def comparator_input_noise(frequency, input_density, bandwidth):
+    """Rms of the input-referred density (V/sqrt(Hz)) from 1 kHz to the preamplifier's bandwidth."""
+    if not math.isfinite(bandwidth) or bandwidth <= LOWEST_HZ:
+        raise MeasurementError(f"the preamplifier bandwidth is {bandwidth} Hz")
+    return band_rms(frequency, numpy.asarray(input_density, dtype=float) ** 2, LOWEST_HZ, bandwidth)
+
+
+def comparator_noise(folder):
+    """Input-referred noise of the comparator's input structure at its crossing, 1 kHz to its bandwidth."""
+    body, control = comparator_lines()
+    log = run(folder, "comparator", deck("comparator noise", body, control))
     spectrum = read_wrdata(folder / "comparator.dat")
-    bandwidth = printed(log, "bandwidth")
-    return band_rms(spectrum["frequency"], spectrum["inoise_spectrum"] ** 2, LOWEST_HZ, bandwidth)
+    return comparator_input_noise(spectrum["frequency"], spectrum["inoise_spectrum"], printed(log, "bandwidth"))
 
 
 def stage_slope(folder):

@@ -8,7 +8,7 @@ xmi2 a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps
 xmi3 a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmi4 a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmic IREF vbc a vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 cascode units, density of the stages
-xrin IREF vbp vssa sky130_fd_pr__res_high_po w=5.73 l=0.5 $ pin strap, about 160 ohm
+xrin IREF vbp vssa sky130_fd_pr__res_high_po w=5.73 l=0.52 $ pin strap, about 160 ohm; 0.52 um, since Magic refuses a shorter high-po body
 
 * cascode gate
 xrc1 vdda r1 vssa sky130_fd_pr__res_high_po w=0.35 l=155 $ 0.36 V drop sets the source units' Vsd
@@ -30,9 +30,8 @@ xmn2 vbn vbc n1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmnd vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IbiasN reference, W=1 L=4 by contract
 
 * decoupling
-xcp1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ four of 3.2 pF: source noise under 15 ps
-xcp2 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcp3 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcp4 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* The source gates already put about 9 pF on vbp. In the noise bench at typical, 12.8 pF of MIM on vbp gave
+* 19.0 ps, 0.8 pF gave 19.3 ps and none 19.4 ps, so one small capacitor is kept against supply steps.
+xcp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcc1 vbc vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vbc through switch edges
 .ends bias

@@ -26,15 +26,8 @@ xcd3 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd4 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * ratio trim
-* CREF must carry four times the load that switch, reset, comparator input and wire put on C1 and C2.
-* The comparator's held input is a bootstrapped follower, so it loads C1 and C2 less than its gate area
-* suggests, while VREF also carries the park switches. The trim was sized from the whole channel at typical.
-xctrim CREF VSSA sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ 46 fF: gain error under 2 % with the comparator's own loads
-
-* top-plate straps
-* The bottom plates sit on VSSA, so their substrate capacitance is shorted and only the
-* metal 4 straps on the top plates load the held nodes: about 0.6 fF per unit plus the exit.
-cw_c1 C1 VSSA 2f $ two units and a 15 um exit
-cw_c2 C2 VSSA 2f $ two units and a 15 um exit
-cw_cref CREF VSSA 6f $ eight units on a ring strap
+* CREF must carry four times the load that the switch, the reset switch and the wiring put on C1 and C2. The
+* comparator's followers load VREF with four units and each held node with one, so they need no trim.
+* Sized on the extracted core with the comparator as its load (core_ramps at typical).
+xctrim CREF VSSA sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF
 .ends cap_array

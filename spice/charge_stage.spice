@@ -47,12 +47,6 @@ xmr2 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xmr3 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr4 OUT RESET VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* kickback compensation
-* The comparator's held input pulls its held node about 12 mV down between unpark and the crossing (at
-* typical). The falling reset gate puts the same step on the reference through this capacitor, so both
-* inputs start shifted alike and the code stays floor(delay/LSB), down to code 0.
-xckick RESET OUT sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 7.5 fF: 1.8 V step on 1.12 pF gives -12 mV
-
 * dump sink
 xmd dump VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 IbiasN units, same dump level as the stage
 .ends reference_stage

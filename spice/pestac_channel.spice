@@ -19,8 +19,8 @@ xreset2 VDDA VSSA RESET2 reset2_gate reset2_gate_b gate_driver
 xreset_ref VDDA VSSA RESET_REF reset_ref_gate reset_ref_gate_b gate_driver
 
 * clock and comparator
-xclock VDDA VSSA CLK PARK1 PARK2 strobe clock_buffer
-xcomparator VDDA VSSA vbn vo1 vo2 vref strobe PARK1 PARK2 COMP comparator
+xclock VDDA VSSA CLK PARK1 PARK2 strobe window clock_buffer
+xcomparator VDDA VSSA vbn vo1 vo2 vref strobe PARK1 PARK2 window COMP comparator
 
 * estimated wire loads
 * 60 um of metal 1/2 from each driver to its switch cell, about 0.1 fF/um
@@ -39,4 +39,6 @@ cw_vo2 vo2 VSSA 5f
 cw_vref vref VSSA 5f
 * 150 um of clock route to the latch
 cw_strobe strobe VSSA 15f
+* 50 um from the clock buffer's window gate to the output latch's clear
+cw_window window VSSA 5f
 .ends pestac_channel

@@ -15,11 +15,4 @@ xr VDDA VSSA vbp vbc VBN CHARGE_REF CHARGE_REF_B RESET_REF VREF reference_stage
 
 xcap VSSA VO1 VO2 VREF cap_array
 
-* wire loads
-cw_vbp vbp VSSA 15f $ 150 um of metal 2 to three stages
-cw_vbc vbc VSSA 15f $ 150 um of metal 2 to three stages
-cw_vbn VBN VSSA 20f $ 200 um to the sinks and the comparator
-cw_vo1 VO1 VSSA 3f $ 30 um of metal 4, stage to array
-cw_vo2 VO2 VSSA 3f $ 30 um of metal 4, stage to array
-cw_vref VREF VSSA 3f $ 30 um of metal 4, stage to array
 .ends ramp_core

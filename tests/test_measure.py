@@ -43,7 +43,7 @@ def bank_points(changes):
 def synthetic_run(photons, end=9.5e-6, frame_period=2e-6, first_frame=100e-9):
     """Waveforms of a run in which stage k took each photon (stage, event time, code) and banked its code.
 
-    The bank is written 900 ns into the frame after the photon, as the logic does by edge 137.
+    The bank is written 860 ns into the frame after the photon, at edge 137, the latest that the logic banks.
     """
     frames = numpy.arange(first_frame, end, frame_period)
     nodes = {"frame": sum((pulse(start, 6.25e-9) for start in frames), [(0.0, 0.0)]),
@@ -54,7 +54,7 @@ def synthetic_run(photons, end=9.5e-6, frame_period=2e-6, first_frame=100e-9):
         nodes[f"charge{stage}"] += pulse(event + 1e-9, 3e-9)
         if not numpy.any(frames > event):
             continue
-        written = frames[frames > event][0] + 900e-9
+        written = frames[frames > event][0] + 860e-9
         gray = measure.binary_to_gray(code)
         for bit in range(measure.BITS):
             changes[(stage, bit)].append((written, (gray >> bit) & 1))
@@ -240,6 +240,34 @@ def test_conversions_skip_photons_that_no_stage_took():
     wave = synthetic_run(CHANNEL_PHOTONS)
     wave["v(charge2)"] = numpy.zeros_like(wave["time"])
     assert [one.stage for one in measure.conversions(wave, VDD)] == [1, 1]
+
+
+# The same conversions in 1 us frames, as the channel bench runs them.
+SHORT_FRAME_PHOTONS = [(1, 297e-9, 112), (2, 1313e-9, 13), (1, 2313e-9, 14), (2, 3297e-9, 111)]
+
+
+def test_conversions_in_short_frames():
+    wave = synthetic_run(SHORT_FRAME_PHOTONS, end=5e-6, frame_period=1e-6)
+    found = measure.conversions(wave, VDD)
+    assert [(one.stage, one.code, one.hit) for one in found] == [(1, 112, True), (2, 13, True), (1, 14, True), (2, 111, True)]
+    assert [one.delay_ns for one in found] == pytest.approx([18.0, 2.0, 2.0, 18.0], abs=1e-6)
+    figures = measure.channel_figures(found)
+    assert figures["code_2ns_stage1"] == 14
+    assert figures["code_18ns_stage2"] == 111
+    assert figures["code_error_lsb"] == pytest.approx(4.2, abs=1e-4)
+
+
+def test_frame_too_short_to_read_fails():
+    # 850 ns frames end before the banks are read, 900 ns into the frame.
+    wave = synthetic_run([(1, 297e-9, 112), (2, 1213e-9, 13)], end=3e-6, frame_period=850e-9)
+    with pytest.raises(MeasurementError):
+        measure.conversions(wave, VDD)
+
+
+def test_run_ending_before_the_read_fails():
+    wave = synthetic_run(SHORT_FRAME_PHOTONS, end=4.95e-6, frame_period=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.conversions(wave, VDD)
 
 
 def test_conversion_never_converted_fails():

@@ -73,3 +73,33 @@ def test_printed_value():
         noise.printed(log, "inoise_total")
     with pytest.raises(MeasurementError):
         noise.printed("onoise_total = nan\n", "onoise_total")
+
+
+def test_comparator_band_is_white_noise_to_bandwidth():
+    # 30 nV/sqrt(Hz) from 1 kHz to 100 MHz is 300 uV, and to 25 MHz half of that.
+    frequency = numpy.geomspace(1e3, 1e11, 300)
+    density = numpy.full_like(frequency, 30e-9)
+    assert noise.comparator_input_noise(frequency, density, 1e8) == pytest.approx(30e-9 * math.sqrt(1e8 - 1e3), rel=0.001)
+    assert noise.comparator_input_noise(frequency, density, 25e6) == pytest.approx(30e-9 * math.sqrt(25e6 - 1e3), rel=0.001)
+
+
+@pytest.mark.parametrize("bandwidth", [float("nan"), 0.0, 500.0, 1e12])
+def test_comparator_bandwidth_garbled(bandwidth):
+    frequency = numpy.geomspace(1e3, 1e11, 300)
+    with pytest.raises(MeasurementError):
+        noise.comparator_input_noise(frequency, numpy.full_like(frequency, 30e-9), bandwidth)
+
+
+def test_comparator_probes_exist():
+    # The noise deck reads the preamplifier outputs and drives the comparator by its own port order.
+    from pathlib import Path
+    netlist = (Path(__file__).parent.parent / "spice" / "comparator.spice").read_text().lower()
+    top = netlist[netlist.index(".subckt comparator vdda"):]
+    top = top[:top.index(".ends comparator")]
+    ports = top.split("\n")[0].split()[2:]
+    assert ports == ["vdda", "vssa", "vbn", "vo1", "vo2", "vref", "clk", "park1", "park2", "window", "comp"]
+    for node in noise.COMPARATOR_OUTPUTS:
+        assert f" {node.split('.')[1]} " in top
+    body, control = noise.comparator_lines()
+    instance = [line for line in body if line.startswith("xcomparator")][0].split()
+    assert len(instance) == len(ports) + 2

@@ -1,0 +1,111 @@
+CI time
+=======
+
+CI runs ``make test``: the Python tests, the RTL testbench, and ``signoff run`` on each configuration in
+signoff/, one after the other, with 8 jobs each. Nearly all of the time goes into the channel configuration's
+transistor benches, and most of that into the channel bench's 30 fixed-seed mismatch samples at tt. The first
+cut's CI took 408 CPU-minutes, 64 minutes on 8 cores.
+
+The specification aims at 30 minutes. That aim is missed, and it stays missed while the spread rows need 30
+samples of the whole channel: the 31 channel runs at tt alone are about 235 CPU-minutes, which keeps all 8
+cores busy for 29 minutes before any other run starts. The target of under 60 minutes with the extracted ramp
+core (Pestac architecture, Verification) is missed too, at about 72 minutes, because the only change that would
+have met it moves codes.
+
+Bench settings
+--------------
+
+A change to a bench is kept only if the channel bench's four codes stay the same, at tt and in a mismatch
+sample. Each variant was added to a copy of signoff/pestac.toml as a bench of its own and run on the schematic
+with ``signoff sim signoff/pestac.toml VARIANT --corner tt -j 1 --out build/sim/ct-VARIANT``, the mismatch
+samples with ``--samples 2``. Codes are listed as 2 ns and 18 ns of stage 1, then of stage 2, and the delay
+column gives the largest change of a measured EVENT-to-STOP delay against the present bench in the same run
+set.
+
+================================== ============ =============== =============== ======== =========== ====
+variant                            circuit      run             codes           delay    CPU-minutes kept
+================================== ============ =============== =============== ======== =========== ====
+present bench (2 us, SPARSE)       A            tt              12 115 12 115            15.9
+160-edge frames, KLU, 21 nodes     A            tt              same            0.05 ps  9.3
+present bench                      B            tt              8 110 8 111              15.5
+21 saved nodes                     B            tt              same            none     15.6        yes
+KLU                                B            tt              8 110 **9** 111 0.006 ps 13.2        no
+160-edge frames, SPARSE            B            tt              8 110 8 **110** 0.018 ps 8.7         no
+150-edge frames, SPARSE            B            tt              8 110 8 **110** 0.29 ps  12.5        no
+160-edge frames, KLU, 21 nodes     B            tt              8 110 8 **110** 0.014 ps 6.8         no
+present bench                      B            samples 1, 2    9 110 9 110,             14.5 each
+                                                                9 111 11 114
+160-edge frames, KLU, 21 nodes     B            samples 1, 2    same            1.1 ps   9.1 each
+present bench                      C            tt              13 115 13 117            17.3
+160-edge frames, KLU, 21 nodes     C            tt              same            0.49 ps  10.9
+present bench                      C            samples 1, 2    12 113 12 116,           13.3 each
+                                                                13 115 12 117
+160-edge frames, KLU, 21 nodes     C            samples 1, 2    same,           1.7 ps   9.4 each    no
+                                                                **12** 115 12
+                                                                117
+================================== ============ =============== =============== ======== =========== ====
+
+Circuit A is the schematic of commit a555724. B is A with the later bias, charge-stage and cap-array edits and
+the first comparator. C has the new comparator and the 62 fF reference trim. The circuits were being changed
+while this was measured, which is why three were compared.
+
+Saving only the 21 nodes that the measurement reads wrote the same waveform file, byte for byte, and bought no
+time. It is kept. KLU and shorter frames each moved one code by one LSB somewhere: KLU on B at tt, the 160- and
+150-edge frames on B at tt, and the 160-edge frames with KLU on C in sample 2, where stage 1 at 2 ns read 12
+against 13. The shorter frame holds each charge about 1 us less and resets the stages for 137 ns instead of
+1137 ns, and on B three of the four decisions at tt sat within 0.03 mV of the comparator's threshold at the
+deciding strobe, so a decision that close to an edge follows any change in the step sequence. The channel bench
+therefore keeps its 2 us frames and the default solver. The frame length is ``frame_period`` in the deck and
+``FRAME_NS`` in benches/stimulus.py, and pestac/measure.py reads the banks 900 ns into the conversion frame,
+which serves frames down to 150 edges.
+
+In the linearity bench KLU left all 14 codes the same at tt on B (delays within 0.27 ps, 37.8 against 41.9
+CPU-minutes), and in the power bench it moved the figure from 78.9989 to 79.0000 uW (9.6 against 11.6
+CPU-minutes). Both benches keep KLU, their 2 us frames, and the linearity photon at edge 1 with its 2.86 us hold.
+The noise command keeps the default solver, because KLU breaks .noise. Neither bench was compared again on C.
+
+CPU time
+--------
+
+Each figure is user plus system time from ``/usr/bin/time`` around one ``signoff sim ... -j 1`` on the
+schematic, the kept setting of the bench, in the run set named. The 8 cores of this machine were shared with
+other runs, and the same pair of benches measured 0.44 to 0.70 of each other over five pairings, so a single
+figure carries about 20 % of noise. The present bench on A took 15.9 CPU-minutes here against 7.6 in the first
+cut's CI, so this machine ran about 2.1 times slower than CI did.
+
+========================== ========= ==== =========== ========== ======================================================
+bench                      corner    runs CPU-minutes total here command
+                                          each
+========================== ========= ==== =========== ========== ======================================================
+channel                    tt        3    17.3        52         ``signoff sim signoff/pestac.toml channel_base --corner tt``, C
+channel, mismatch          tt        30   13.3        399        ``... channel_base --corner tt --samples 2``, C
+channel                    ss_cold   1    17.2        17         ``... channel_save --corner ss_cold``, B
+channel                    ff_hot    1    17.0        17         ``... channel_save --corner ff_hot``, B
+linearity                  tt        1    37.8        38         ``... linearity_klu --corner tt``, B
+linearity                  ss_cold   1    41.2        41         ``... linearity_klu --corner ss_cold``, B
+linearity                  ff_hot    1    43.3        43         ``... linearity_klu --corner ff_hot``, B
+power                      tt        1    9.6         10         ``... power_klu --corner tt``, B
+noise                      3 corners 3    0.15        0.5        ``... noise --corner tt`` (and each corner), B
+crossings configuration    4         11   under 2     6.5        ``signoff run signoff/crossings.toml -j 3``, C
+extracted ramp core        tt        1    factor 1.17            ``... channel_base --corner tt`` against ``--schematic``, C
+========================== ========= ==== =========== ========== ======================================================
+
+The channel runs at tt were timed with the present bench, whose time the shorter save list does not change.
+The three plain runs are the row's own and the two planted faults: signoff reruns a fault's row at that
+row's corners, and function_typ is judged at tt alone. The extracted ramp core made the channel bench 1.17 times
+slower than its schematic (20.2 against 17.3 CPU-minutes, one pairing), and it moved the codes at tt from
+13 115 13 117 to 12 111 12 113, a code error of 4.07 LSB. The ramp core's own configuration (DRC, LVS,
+extraction, its ramp bench and its planted layout fault) was not timed here.
+
+Expected wall time
+------------------
+
+Of the first cut's 408 CPU-minutes, about 265 were channel runs (35 of them) and about 90 the three linearity
+runs. The kept settings leave the channel runs as they were and take 10 % off linearity, and the crossings
+configuration adds about 3, so CI on the schematic needs about 402 CPU-minutes, 63 minutes on 8 cores at the
+first cut's packing (6.4 CPU-minutes each minute). With the extracted core's factor on the channel, linearity
+and power runs it needs about 461 CPU-minutes, 72 minutes, before the ramp core's configuration.
+
+The 160-edge channel bench with KLU took 0.61 of the present bench's time over the five pairings. With it, CI
+would need about 300 CPU-minutes on the schematic (47 minutes) and about 341 with the extracted core
+(53 minutes), which meets the target. It is not used, because it moved a code.
