@@ -7,10 +7,10 @@ transistor benches, and most of that into the channel bench's 30 fixed-seed mism
 cut's CI took 408 CPU-minutes, 64 minutes on 8 cores.
 
 The specification aims at 30 minutes. That aim is missed, and it stays missed while the spread rows need 30
-samples of the whole channel: the 31 channel runs at tt alone are about 235 CPU-minutes, which keeps all 8
-cores busy for 29 minutes before any other run starts. The target of under 60 minutes with the extracted ramp
-core (Pestac architecture, Verification) is missed too, at about 72 minutes, because the only change that would
-have met it moves codes.
+samples of the whole channel: the 31 channel runs at tt alone were about 235 CPU-minutes in the first cut,
+which keeps all 8 cores busy for 29 minutes before any other run starts. To stay under 60 minutes with the
+extracted ramp core, the channel bench runs 160-edge frames with KLU. That is the one kept change that does not
+leave every code exactly as it was (table below), and the reason is written there.
 
 Bench settings
 --------------
@@ -28,7 +28,7 @@ variant                            circuit      run             codes           
 present bench (2 us, SPARSE)       A            tt              12 115 12 115            15.9
 160-edge frames, KLU, 21 nodes     A            tt              same            0.05 ps  9.3
 present bench                      B            tt              8 110 8 111              15.5
-21 saved nodes                     B            tt              same            none     15.6        yes
+21 saved nodes                     B            tt              same            none     15.6        no
 KLU                                B            tt              8 110 **9** 111 0.006 ps 13.2        no
 160-edge frames, SPARSE            B            tt              8 110 8 **110** 0.018 ps 8.7         no
 150-edge frames, SPARSE            B            tt              8 110 8 **110** 0.29 ps  12.5        no
@@ -40,7 +40,7 @@ present bench                      C            tt              13 115 13 117   
 160-edge frames, KLU, 21 nodes     C            tt              same            0.49 ps  10.9
 present bench                      C            samples 1, 2    12 113 12 116,           13.3 each
                                                                 13 115 12 117
-160-edge frames, KLU, 21 nodes     C            samples 1, 2    same,           1.7 ps   9.4 each    no
+160-edge frames, KLU, 21 nodes     C            samples 1, 2    same,           1.7 ps   9.4 each    yes
                                                                 **12** 115 12
                                                                 117
 ================================== ============ =============== =============== ======== =========== ====
@@ -50,12 +50,14 @@ the first comparator. C has the new comparator and the 62 fF reference trim. The
 while this was measured, which is why three were compared.
 
 Saving only the 21 nodes that the measurement reads wrote the same waveform file, byte for byte, and bought no
-time. It is kept. KLU and shorter frames each moved one code by one LSB somewhere: KLU on B at tt, the 160- and
-150-edge frames on B at tt, and the 160-edge frames with KLU on C in sample 2, where stage 1 at 2 ns read 12
-against 13. The shorter frame holds each charge about 1 us less and resets the stages for 137 ns instead of
+time, so the channel bench keeps the four analog nodes that doc/plot_channel.py draws. KLU and shorter frames
+each moved one code by one LSB somewhere: KLU on B at tt, the 160- and 150-edge frames on B at tt, and the
+160-edge frames with KLU on C in sample 2, where stage 1 at 2 ns read 12 against 13. The shorter frame holds each charge about 1 us less and resets the stages for 137 ns instead of
 1137 ns, and on B three of the four decisions at tt sat within 0.03 mV of the comparator's threshold at the
-deciding strobe, so a decision that close to an edge follows any change in the step sequence. The channel bench
-therefore keeps its 2 us frames and the default solver. The frame length is ``frame_period`` in the deck and
+deciding strobe, so a decision that close to an edge follows any change in the step sequence. With the 2 us
+frames CI would need about 72 minutes (below), over the 60-minute target, so the channel bench now runs the
+160-edge frames with KLU after all, and the one code that moved (sample 2 on C, stage 1 at 2 ns, 12 against 13)
+is a known difference of this bench from the 2 us one. The frame length is ``frame_period`` in the deck and
 ``FRAME_NS`` in benches/stimulus.py, and pestac/measure.py reads the banks 900 ns into the conversion frame,
 which serves frames down to 150 edges.
 
@@ -68,44 +70,67 @@ CPU time
 --------
 
 Each figure is user plus system time from ``/usr/bin/time`` around one ``signoff sim ... -j 1`` on the
-schematic, the kept setting of the bench, in the run set named. The 8 cores of this machine were shared with
+schematic, with the bench as CI runs it, in the run set named. The 8 cores of this machine were shared with
 other runs, and the same pair of benches measured 0.44 to 0.70 of each other over five pairings, so a single
-figure carries about 20 % of noise. The present bench on A took 15.9 CPU-minutes here against 7.6 in the first
-cut's CI, so this machine ran about 2.1 times slower than CI did.
+figure carries about 20 % of noise. The 2 us channel bench on A took 15.9 CPU-minutes here against 7.6 in the
+first cut's CI, so this machine ran about 2.1 times slower than CI did.
 
 ========================== ========= ==== =========== ========== ======================================================
 bench                      corner    runs CPU-minutes total here command
                                           each
 ========================== ========= ==== =========== ========== ======================================================
-channel                    tt        3    17.3        52         ``signoff sim signoff/pestac.toml channel_base --corner tt``, C
-channel, mismatch          tt        30   13.3        399        ``... channel_base --corner tt --samples 2``, C
-channel                    ss_cold   1    17.2        17         ``... channel_save --corner ss_cold``, B
-channel                    ff_hot    1    17.0        17         ``... channel_save --corner ff_hot``, B
+channel                    tt        3    10.9        33         ``signoff sim signoff/pestac.toml channel_f160 --corner tt``, C
+channel, mismatch          tt        30   9.4         282        ``... channel_f160 --corner tt --samples 2``, C
+channel                    ss_cold   1    7.4         7.4        ``... channel_f160 --corner ss_cold``, C
+channel                    ff_hot    1    4.0         4.0        ``... channel_f160 --corner ff_hot``, C
 linearity                  tt        1    37.8        38         ``... linearity_klu --corner tt``, B
 linearity                  ss_cold   1    41.2        41         ``... linearity_klu --corner ss_cold``, B
 linearity                  ff_hot    1    43.3        43         ``... linearity_klu --corner ff_hot``, B
 power                      tt        1    9.6         10         ``... power_klu --corner tt``, B
 noise                      3 corners 3    0.15        0.5        ``... noise --corner tt`` (and each corner), B
 crossings configuration    4         11   under 2     6.5        ``signoff run signoff/crossings.toml -j 3``, C
-extracted ramp core        tt        1    factor 1.17            ``... channel_base --corner tt`` against ``--schematic``, C
+extracted ramp core        tt        1    factor 1.17            ``... channel_base --corner tt``, against ``--schematic``, C
 ========================== ========= ==== =========== ========== ======================================================
 
-The channel runs at tt were timed with the present bench, whose time the shorter save list does not change.
-The three plain runs are the row's own and the two planted faults: signoff reruns a fault's row at that
-row's corners, and function_typ is judged at tt alone. The extracted ramp core made the channel bench 1.17 times
-slower than its schematic (20.2 against 17.3 CPU-minutes, one pairing), and it moved the codes at tt from
-13 115 13 117 to 12 111 12 113, a code error of 4.07 LSB. The ramp core's own configuration (DRC, LVS,
-extraction, its ramp bench and its planted layout fault) was not timed here.
+channel_f160 is the 160-edge bench with KLU and the 21 nodes that the measurement reads. The bench in the tree
+also saves the four analog nodes, which changes nothing else. The three plain channel runs at tt are the row's
+own and the two planted faults: signoff reruns a fault's row at that row's corners, and function_typ is judged
+at tt alone. Together the table comes to about 465 CPU-minutes here, about 220 at CI's speed, on the schematic.
+
+The extracted ramp core made the 2 us channel bench 1.17 times slower than its schematic (20.2 against 17.3
+CPU-minutes, one pairing on C), and it moved the codes at tt from 13 115 13 117 to 12 111 12 113, a code error
+of 4.07 LSB. The ramp core's own configuration (DRC, LVS, extraction, its ramp bench and its planted layout
+fault) was not timed here.
 
 Expected wall time
 ------------------
 
 Of the first cut's 408 CPU-minutes, about 265 were channel runs (35 of them) and about 90 the three linearity
-runs. The kept settings leave the channel runs as they were and take 10 % off linearity, and the crossings
-configuration adds about 3, so CI on the schematic needs about 402 CPU-minutes, 63 minutes on 8 cores at the
-first cut's packing (6.4 CPU-minutes each minute). With the extracted core's factor on the channel, linearity
-and power runs it needs about 461 CPU-minutes, 72 minutes, before the ramp core's configuration.
+runs. The 160-edge channel bench with KLU took 0.61 of the 2 us bench's time over the five pairings, and KLU
+takes 10 % off linearity. With the crossings configuration adding about 3, CI needs about 300 CPU-minutes on
+the schematic, 47 minutes on 8 cores at the first cut's packing (6.4 CPU-minutes each minute), and about 341
+with the extracted core's factor on the channel, linearity and power runs, 53 minutes, before the ramp core's
+own configuration. That meets the 60-minute target. With the 2 us channel bench it would have been about 461
+CPU-minutes, 72 minutes.
 
-The 160-edge channel bench with KLU took 0.61 of the present bench's time over the five pairings. With it, CI
-would need about 300 CPU-minutes on the schematic (47 minutes) and about 341 with the extracted core
-(53 minutes), which meets the target. It is not used, because it moved a code.
+The estimate starts from the first cut's measured 408 CPU-minutes rather than from the table scaled by 2.1
+(about 220), because those 408 include what the table leaves out: the faults' copies and builds, signoff's own
+work and the tests. Even so, 341 CPU-minutes need at least 43 minutes on 8 cores however well they are packed,
+and the 30 mismatch samples alone are about 160 of them, so the specification's 30-minute aim stays out of
+reach.
+
+With the extracted core and the follower comparator
+---------------------------------------------------
+
+The estimates above were measured on the schematic and, for the present bench, on a comparator that was still
+being finished. In a CI run of the finished design (``.ci/run`` in a fresh clone, 8 jobs), each channel run on
+the extracted core took about 12 minutes of wall and CPU time, the three nominal corners from 03:13 to 03:26
+and the mismatch samples at the same pace, and the three linearity runs had used 19 CPU-minutes each after 22
+minutes. At 2.4 CPU-minutes for each simulated microsecond, the 33 channel runs need about 400 CPU-minutes,
+the three linearity runs about 210, the two fault reruns of function_typ about 24, and power, noise, the
+crossings and the ramp core's configuration about 50, so CI needs about 690 CPU-minutes, about 90 to 100
+minutes on 8 cores. That misses the 60-minute target as well as the 30-minute aim. The linearity bench's time
+limit is 100 minutes for that reason. The follower comparator roughly doubled the channel bench's time against
+the first cut's comparator, and that run was not finished when this was written, so its total is an
+estimate from the runs that had ended.
+

@@ -160,3 +160,23 @@ Reset noise read as its square root
    ngspice prints the integrated noise of a .noise run as an rms voltage, and the first noise script took
    its square root again, so the reset terms read 10.9 mV. The script now takes the value as printed, and
    the stage reset term reads 118 uV against 119 uV of kT/C for the 290 fF on the held node.
+
+Layout
+------
+
+Reference coupled onto the held nodes
+   In the extraction each held node has 2.3 fF to VREF (and 0.64 fF to the other held node, 3.1 fF before
+   VSSA shields went between C1 and C2). As VREF ramps to a held level of 0.45 V it lifts that node by about
+   3.7 mV, which the comparator bench on the schematic core did not show (+1.7 to +3.4 mV of held-node move in
+   300 to 400 mV conversions on the extracted core, against +0.16 mV on the schematic). The lift is
+   proportional to the level, so it acts as gain, and the trim was sized on the extracted core with it in.
+   Shields between the CREF straps and the C1 and C2 top plates would take it out and are not drawn yet.
+
+Crossings
+---------
+
+Two rows of signoff/crossings.toml miss at a crossing and are open (``signoff run signoff/crossings.toml``,
+schematic). The charge driver's rise minus fall delay is 15.05 ps at ff, 85 C, 1.7 V against its 15 ps
+share, and the comparator's held-node move plus offset is 1.31 mV at ss, -20 C, 1.7 V with low resistors and
+capacitors against its 0.75 mV share. Neither circuit has been changed for them yet.
+

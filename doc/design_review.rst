@@ -114,8 +114,8 @@ covered" means that the part the case needs is not built, and the case stands in
        ss_cold, -0.9 LSB at ff_hot), and the first conversion of a stage that never observed read 4 to 5.
      - serious
      - The capacitor is gone. Each held node drives a PMOS follower with its own constant current, VREF drives
-       four, and an NMOS pair for each stage, switched by its tail, sits behind them on cascoded loads with an
-       NMOS latch. The held node sees the same device state at the end of the charge and at the decision.
+       four, and behind them an always-on NMOS pair for each stage is steered by cascodes to shared loads or to
+       VDDA, ahead of an NMOS latch. The held node sees the same device state at the end of the charge and at the decision.
      - comparator bench (move of the held node at 0.05, 0.3 and 0.56 V held, three corners); comparator_channel
        bench (move at each decision in the channel); channel bench.
    * - 14
@@ -139,7 +139,9 @@ covered" means that the part the case needs is not built, and the case stands in
        30-minute aim cannot be met with 30 samples.
      - moderate
      - KLU in the transient decks, fewer saved nodes, and 160-edge frames in the channel bench (the linearity
-       bench keeps the 2 us frame and the longest hold). The missed aim is written down in doc/ci_time.rst.
+       bench keeps the 2 us frame and the longest hold). The follower comparator then doubled the channel
+       bench's time, so CI still needs about 90 to 100 minutes, over the 60-minute target as well as the
+       30-minute aim. Both misses are written down in doc/ci_time.rst.
      - doc/ci_time.rst, with the runs that made each figure.
    * - 17
      - The clock buffer and the comparator each computed NAND(PARK1, PARK2).

@@ -17,78 +17,103 @@ channel charge reaches Cs.
 ```
   IREF ──► bias ──VBP,VBC,VBN──┬──► stage 1   10·I on Cs  ─────VO1──┐
   (bench)                      ├──► stage 2   10·I on Cs  ─────VO2──┼──► comparator ──COMP──┐
-                               └──► ref stage  I on 4·Cs  ────VREF──┘   (two preamp pairs,  │
-            └──────────────── ramp core ────────────────────┘           one latch)          │
-                   ▲ charge, reset                                ▲ strobe, PARK1, PARK2    ▼
+                               └──► ref stage  I on 4·Cs  ────VREF──┘   (followers, two     │
+            └──────────── ramp core (drawn) ────────────────┘           NMOS pairs, latch)  │
+                   ▲ charge, reset                          ▲ strobe, WINDOW, PARK1, PARK2  ▼
                  gate drivers ◄──────────── conversion control (SystemVerilog, VDDD) ◄────────
   EVENT, STOP, CLK, FRAME, RST_N, GRAY[6:0] ──►                   ──► CODE1[6:0], CODE2[6:0], HIT1, HIT2
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pestac.toml` (through `.ci/run`) on the schematic (transistors with
-junction areas and estimated wire loads, the logic in Icarus through d_cosim); none is from a layout or the
-model yet. Corners: tt is 1.8 V and 27 C; ss_cold is ss, 1.7 V, -20 C with high resistors and capacitors;
-ff_hot is ff, 1.9 V, 85 C with low ones. The noise figure is an estimate from .noise runs.
+The extracted figures come from one run of `.ci/run` in a fresh clone of commit f5c2b08, which runs
+`signoff run` on each configuration (the commits after it change documents, the pending list and the linearity
+bench's time limit only): the ramp core is drawn and extracted (capacitance only), the rest of the channel is
+schematic with junction areas and estimated wire loads, and the logic runs in Icarus through d_cosim. The
+schematic column is the same channel with the core's schematic, from `signoff sim signoff/pestac.toml BENCH
+--corner tt --schematic` (channel) and the runs named under the table; "not run" marks the rows that were not
+simulated on the final schematic. Corners: tt is 1.8 V and 27 C; ss_cold is ss, 1.7 V, -20 C with high
+resistors and capacitors; ff_hot is ff, 1.9 V, 85 C with low ones. The noise figure is an estimate from .noise
+runs.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_typ: largest \|code − delay/LSB\| at 2 and 18 ns, both stages | ≤ 4 LSB at tt | 0.67 | | | met |
-| function_corners: the same at every corner | ≤ 12 LSB | 0.67 | 2.59 | 7.48 | met |
-| fsr_stage1: full-scale range of stage 1 | 18.4 to 21.6 ns | 19.88 | 19.65 | 21.04 | met |
-| fsr_stage2 | 18.4 to 21.6 ns | 19.96 | 19.65 | 21.04 | met |
-| inl_stage1: largest residue at seven delays | ≤ 2 LSB | 0.61 | 0.39 | 0.54 | met |
-| inl_stage2 | ≤ 2 LSB | 0.82 | 0.39 | 0.54 | met |
-| timing_noise, estimate from .noise | ≤ 40 ps rms (stretch 20) | 19.0 | 19.6 | 18.8 | met, stretch met |
-| spread_2ns_stage1: sigma of the code over 30 mismatch samples | ≤ 1.5 LSB at tt | 1.69 | | | unmet, pending |
-| spread_18ns_stage1 | ≤ 1.5 LSB at tt | 1.70 | | | unmet, pending |
-| spread_2ns_stage2 | ≤ 1.5 LSB at tt | 1.75 | | | unmet, pending |
-| spread_18ns_stage2 | ≤ 1.5 LSB at tt | 1.74 | | | unmet, pending |
-| power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 79.0 | | | met |
-| dnl, model_agreement | model rows | | | | not built yet |
-| logic_bench, logic_reset, flow rows | logic rows | | | | not built yet |
+| row | limit | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_typ: largest \|code − delay/LSB\| at 2 and 18 ns, both stages | ≤ 4 LSB at tt | 1.94 | 2.07 | | | met |
+| function_corners: the same at every corner | ≤ 12 LSB | 1.94 | 2.07 | 0.95 | 2.48 | met |
+| fsr_stage1, fsr_stage2: full-scale range | 18.4 to 21.6 ns | not run | not known yet | not known yet | not known yet | see below |
+| inl_stage1, inl_stage2: largest residue at seven delays | ≤ 2 LSB | not run | not known yet | not known yet | not known yet | see below |
+| timing_noise, estimate from .noise | ≤ 40 ps rms (stretch 20) | 18.2 | 20.4 | 21.3 | 19.7 | met; stretch missed at tt and ss_cold |
+| spread_2ns and spread_18ns of each stage: sigma over 30 mismatch samples | ≤ 1.5 LSB at tt | not run | not known yet | | | see below |
+| power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 125.3 | not known yet | | | see below |
+| core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.27 | 19.98 | not known yet | not known yet | met at tt |
+| dnl, model_agreement | model rows | | | | | not built yet |
+| logic_bench, logic_reset, flow rows | logic rows | | | | | not built yet |
 
-In the mismatch samples the codes of one sample move together at both delays and on both stages, so most of
-the spread is an offset that the stages share (the comparator's latch and the reference's start), on top of
-a comparator offset over its budget. The codes at 2 and 18 ns at tt are 12 and 115 on both stages, which is floor(delay/LSB) exactly. At ff_hot the
-slope is about 5 % low (full-scale range 21.04 ns) and the offset about -1 LSB from floor(delay/LSB), which makes the 7.5 LSB
-code error there. The power is 71.1 uW at ss_cold and 90.7 uW at ff_hot (power bench, run with `signoff sim`
-at those corners; the row itself is judged at tt).
+"Not known yet" marks the rows whose runs had not ended when this was written: that CI run needs about 90 to
+100 minutes (doc/ci_time.rst), and its channel runs at the three corners and its noise runs had ended. The
+extracted core_fsr at tt is from `signoff sim signoff/ramp_core.toml core_ramps --corner tt` after the trim was
+resized. The schematic power figure is from `signoff sim signoff/pestac.toml power --corner tt` with the
+schematic core and the earlier 46 fF trim, up from 79 uW in the first cut because the comparator draws about
+70 uA while converting. The core's own 30-sample spread and the comparator's offset sigma, measured alone, are
+in doc/error_budget.rst; from them we expect about 0.6 LSB at 2 ns and 1.1 LSB at 18 ns.
+
+The schematic noise figure is from `signoff sim signoff/pestac.toml noise`, run before the core had its layout
+key and as the comparator was finished (18.2, 19.2 and 17.4 ps at tt, ss_cold and ff_hot). The schematic core_fsr comes
+from `signoff sim signoff/ramp_core.toml core_ramps --schematic` (19.27, 19.21 and 19.35 ns at tt, ss_cold and
+ff_hot). The extracted core carries about 29 fF of wiring on each held node against the few fF that the
+schematic estimated, which lowers the stage slope from 24.1 to 21.8 uV/ps at tt. The 62 fF ratio trim was sized
+on the extracted core, so the schematic now reads about 3 % steep.
+
+At 2 and 18 ns the extracted channel reads 12 and 113 (stage 1) and 12 and 114 (stage 2) at tt, against
+floor(delay/LSB) of 12 and 115. At ff_hot stage 2 reads 12 at 2 ns against 13, one LSB under the ±0.5 LSB that
+the code offset is designed for. The comparator's review found offsets at the ramp start and a slow latch at
+the cold, low-supply crossing, and two rows of the crossings configuration miss. These are open and listed in
+`signoff/pending` and `doc/design_review.rst`.
 
 ![Channel bench at tt](doc/channel_tt.png)
 
-The plot shows the channel bench at tt (`signoff sim signoff/pestac.toml channel --corner tt`, schematic),
-drawn by `doc/plot_channel.py` from that run's waveforms. Each held node drops when its comparator pair
-unparks and creeps back as the ramp nears it, and the latch strobes shake it during the conversion. That
-kickback is the comparator's main open point.
+The plot is the first cut's channel bench at tt, with the earlier comparator, and has not been drawn again for
+this design. `doc/plot_channel.py` draws it from a channel run's `channel_analog.dat`, which the channel bench
+writes again.
+
+## Layout
+
+![Ramp core layout](doc/ramp_core_layout.png)
+
+`make core` draws the ramp core with `layout/ramp_core.py`, and `signoff/ramp_core.toml` checks it: zero DRC
+errors in KLayout's deck and Magic's full rules, an LVS match with netgen, and core_fsr on its extraction. The
+core is 159.56 by 92.20 um, 14,711 um² (signoff's `ramp_core.area_um2`). The bias with its two 0.8 pF
+decoupling capacitors takes about 2,700 um² of it, about 18 %, and could be shared by a pixel array, which
+leaves about 12,000 um² for each pixel's stages and capacitor array. The noise bench shows what the decoupling
+buys: at tt, 12.8 pF on VBP gave 19.0 ps, 0.8 pF 19.3 ps and none 19.4 ps (schematic), because the source
+gates already put about 9 pF on VBP. The planted layout fault (one source unit of stage 1 wired to stage 2) is
+caught by LVS.
 
 ## Status
 
-The whole channel converts on transistors. Not built yet: the drawn and extracted ramp core, the real-number
-model with its code-density and agreement benches, the logic's bench around the model, and the logic's flow
-and gate-level run. Each of these, and each figure not met yet, stands in `signoff/pending` with its reason.
-The design's open points and their history are in `doc/design_notes.rst`, the error budget in
-`doc/error_budget.rst`, and the review of the plan with the test that covers each finding in
-`doc/design_review.rst`.
+The whole channel converts on transistors with the drawn and extracted ramp core. Not built yet: the
+real-number model with its code-density and agreement benches, the logic's bench around the model, and the
+logic's flow and gate-level run. Each of these, each figure not met yet and the comparator's open review
+findings stand in `signoff/pending` with their reasons. The design's history is in `doc/design_notes.rst`, the
+error budget with the measured spread in `doc/error_budget.rst`, the reviews with the test that covers each
+finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's time in `doc/ci_time.rst`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, which judges every row of the
 specification over the corners and 30 mismatch samples. Only a last line of SIGNOFF PASS is signed off. With
-items still on the pending list the verdict is SIGNOFF OPEN at best. The run above, made by `.ci/run` in a fresh
-clone, ended:
+items still on the pending list the verdict is SIGNOFF OPEN at best. `.ci/run` runs `signoff run` on the three
+configurations in `signoff/`: the channel (`pestac.toml`, with the locked limits), the drawn ramp core
+(`ramp_core.toml`, with its own locked limits) and the crossings (`crossings.toml`, limits of the project's
+own).
 
-```
-SIGNOFF OPEN pestac (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
+CI aims at 30 minutes and misses that aim while the spread rows need 30 mismatch samples of the whole
+channel; `doc/ci_time.rst` has the CPU-minutes of each bench and the runs that measured them.
 
-Both planted faults (a stage capacitor unit strapped as a dummy, and the stop flip-flop on the rising STOP) made
-function_typ fail, as they must. That run took 64 minutes on 8 cores (408 CPU-minutes), over the 30 minutes
-that CI aims at. The 30 mismatch samples of the channel bench, at about 10 CPU-minutes each, take most of it.
 
 ## Use
 
-Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, signoff, the sky130A kit in `$PDK_ROOT`, and Python 3
+Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, signoff, Magic and netgen (used by signoff for DRC, LVS and extraction), KLayout's Python module in `$PYTHON_EXE`, the sky130A kit in `$PDK_ROOT`, and Python 3
 with the packages in `requirements.txt`.
 
 | command | what it does |
@@ -98,7 +123,9 @@ with the packages in `requirements.txt`.
 | `make corners` | channel, linearity and noise benches at the three corners |
 | `make mc` | the channel bench over 30 mismatch samples at typical |
 | `make stages-corners`, `make comparator-corners`, `make gate_driver-corners` | the block benches |
-| `make core`, `make model`, `make flow`, `make datasheet` | not built yet; each fails and says so |
+| `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
+| `make crossings` | the block benches at the four crossings of `signoff/crossings.toml` |
+| `make model`, `make flow`, `make datasheet` | not built yet; each fails and says so |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -107,13 +134,14 @@ with the packages in `requirements.txt`.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: bias, charge stages, cap array, ramp core, comparator, gate driver, clock buffer, channel |
+| `layout/` | the script that draws the ramp core with the kit's layers and explicit wires |
 | `rtl/` | the conversion control, synthesisable SystemVerilog |
 | `bench_rtl/` | the d_cosim wrapper with the bench Gray counter |
 | `benches/` | ngspice decks: channel, linearity, power, block benches, the SPAD model and the photon generator |
 | `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error) and the noise estimate |
 | `tests/` | pytest tests, the RTL testbench, and the planted faults |
-| `signoff/` | the locked limits, the configuration, and the pending list |
-| `doc/` | error budget, design review, design notes |
+| `signoff/` | the locked limits, the configurations (channel, drawn ramp core, crossings), and the pending list |
+| `doc/` | error budget, design review, design notes, CI time, and the scripts that draw the two plots |
 
 ## Ports
 
@@ -125,7 +153,7 @@ with the packages in `requirements.txt`.
 | EVENT | input | SPAD pulse, rising edge is the photon |
 | STOP | input | 50 MHz stop clock, its falling edge ends the charge |
 | CLK | input | 160 MHz conversion clock |
-| FRAME | input | one CLK cycle high at each 2 us frame start |
+| FRAME | input | one CLK cycle high at each frame start, every 2 us in operation (at least 139 CLK cycles apart) |
 | RST_N | input | asynchronous reset of the logic, active low |
 | GRAY[6:0] | input | array-level Gray count, 0 at CLK edge 8 after FRAME, holding 127 from edge 135 |
 | CODE1[6:0], CODE2[6:0] | output | Gray code banks of stage 1 and stage 2 |
