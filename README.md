@@ -55,7 +55,8 @@ extracted core_fsr at tt is from `signoff sim signoff/ramp_core.toml core_ramps 
 resized. The schematic power figure is from `signoff sim signoff/pestac.toml power --corner tt` with the
 schematic core and the earlier 46 fF trim, up from 79 uW in the first cut because the comparator draws about
 70 uA while converting. The core's own 30-sample spread and the comparator's offset sigma, measured alone, are
-in doc/error_budget.rst; from them we expect about 0.6 LSB at 2 ns and 1.1 LSB at 18 ns.
+in doc/error_budget.rst; from them we expect about 0.6 LSB at 2 ns and 1.1 LSB at 18 ns. The first 12 of that
+CI run's 30 samples gave sigmas of 0.65 and 1.30 LSB (stage 1, 2 and 18 ns) and 0.58 and 0.79 LSB (stage 2).
 
 The schematic noise figure is from `signoff sim signoff/pestac.toml noise`, run before the core had its layout
 key and as the comparator was finished (18.2, 19.2 and 17.4 ps at tt, ss_cold and ff_hot). The schematic core_fsr comes
