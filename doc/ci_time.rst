@@ -134,3 +134,42 @@ limit is 100 minutes for that reason. The follower comparator roughly doubled th
 the first cut's comparator, and that run was not finished when this was written, so its total is an
 estimate from the runs that had ended.
 
+
+Where the time goes, and what was tried
+---------------------------------------
+
+We ran the first 1.2 us of the channel bench at tt with ``rusage all`` after the transient (extracted core,
+``signoff sim`` with a scratch copy of the deck, one job, on a machine shared with two other workers). It took
+20,670 time points, 3,881 of them rejected, and 71,494 Newton iterations, and 124 of its 170 s went into
+loading the matrix, that is into evaluating the 238 transistors (85 in the extracted core with its dummies,
+74 in the comparator, 60 in the six gate drivers, 10 in the clock buffer and 9 in the bench's SPAD front end).
+Over a whole CI run of the channel bench at tt, 80 % of the 69,864 written points lie in the 1.5 ns after a
+CLK edge, in every part of the frame. The edges of the clock buffer, the latch and the logic's bridges set the
+step, so the cost grows with simulated time and the number of transistors, not with the frame's content.
+
+Three changes were tried for speed, and none of them was kept:
+
+========================================= ============== ========================================================
+change                                    CPU time       effect on the result
+========================================= ============== ========================================================
+reltol 3e-3 (first cut, design notes)     0.75           the two identical stages read 11 and 13 at 2 ns, and
+                                                         their pin delays differed by 5 ps
+``set xtrtol=7`` (keeps trtol at 7 with   0.64 on        held voltages moved by -1.33 to +0.51 mV (0.4 LSB)
+the logic's bridges in)                   1.2 us         and the measured EVENT-to-STOP delays by 17 to 20 ps;
+                                                         the codes at tt read 12 113 12 113 against 12 113 12
+                                                         114
+CLK and STOP from smooth sources          1.21           slower: 14,245 accepted and 6,042 rejected points
+(tanh of a sine, the same 100 ps edges                   against 16,778 and 3,881, and 90,062 iterations
+and crossing times), no breakpoints
+========================================= ============== ========================================================
+
+The xtrtol figures come from ``signoff sim`` of the whole channel bench with ``set xtrtol=7`` at tt, ss_cold
+and ff_hot (6.5 to 6.6 CPU-minutes each on the shared machine), compared with the channel runs of the CI run of
+commit f5c2b08 point by point: the held level just before the reference crosses it, and the crossing time in
+clock periods. The change in the held level is larger than the comparator's whole 0.75 mV share, so trtol 7 is
+not accurate enough for this circuit, whatever it does to the codes.
+
+So the channel bench stays at about 12 CPU-minutes a run, and one linearity run at about 70. With 35 channel
+runs, three linearity runs and the rest, CI needs about 690 CPU-minutes, and its last landing run took 91
+minutes (5,431 s). The 60-minute target is missed, and the longest single run, linearity at one corner, is
+already longer than that target. The item stays open in signoff/pending with this figure.
