@@ -10,20 +10,23 @@ vin in_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rin_switch in_source in_switch 2k
 rin_reset in_source in_reset 2k
 
-* driver into the charge switches: OUT to Mp2 and Mp3, OUT_B to Mp1
+* driver into the charge switches: OUT to Mp2 and Mp3, OUT_B to Mp1, drawn at L = 0.25 um
 xswitch_driver vdda 0 in_switch out_switch out_b_switch gate_driver
-xmp2 switch_node out_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3 switch_node out_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp1 switch_node out_b_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 5 fF each: route to the switches
-cw_out_switch out_switch 0 5f
-cw_out_b_switch out_b_switch 0 5f
+xmp2 switch_node out_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 switch_node out_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 switch_node out_b_switch switch_node vdda sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 fF each: 60 um of route to the switch cell
+cw_out_switch out_switch 0 6f
+cw_out_b_switch out_b_switch 0 6f
 
-* driver into the reset switch: OUT to one nfet
+* driver into the reference reset: OUT to its four reset units
 xreset_driver vdda 0 in_reset out_reset out_b_reset gate_driver
-xmreset 0 out_reset 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 fF each: route to the reset switch
-cw_out_reset out_reset 0 5f
+xmreset1 0 out_reset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmreset2 0 out_reset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmreset3 0 out_reset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmreset4 0 out_reset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* route to the reset switches, and a stub on the unused OUT_B
+cw_out_reset out_reset 0 6f
 cw_out_b_reset out_b_reset 0 5f
 
 .control
