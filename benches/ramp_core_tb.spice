@@ -35,20 +35,19 @@ rcrb crb_s charge_ref_b 500
 
 xcore vdda vssa iref charge1 charge1_b charge2 charge2_b charge_ref charge_ref_b reset1 reset2 reset_ref vo1 vo2 vref vbn ramp_core
 
-* comparator inputs, pfet W=60 L=0.18 on a 5 uA tail each
-xin1 0 vo1 cs1 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail1 vdda cs1 5u
-xin2 0 vo2 cs2 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail2 vdda cs2 5u
-xin3 0 vref cs3 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail3 vdda cs3 5u
-
-* comparator tail sinks on vbn
-xmtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vtail tail_s tail 0
-vtail_s tail_s 0 0.7
+* comparator, parked with its latch clock low, as the load on the held nodes and the reference
+* WINDOW is held low, as the clock buffer holds it while both pairs are parked.
+.include ../spice/comparator.spice
+vpark park 0 {vdd}
+vclock clock 0 0
+vwindow window 0 0
+* its own supply source, so that supply_ua stays the core's
+vdda_comparator vdda_comparator 0 {vdd}
+xcomparator vdda_comparator vssa vbn vo1 vo2 vref clock park park window comp comparator
+ccomp comp 0 10f
 
 .control
+set num_threads=1
 save v(vo1) v(vo2) v(vref) i(vdda)
 tran 10p 3.2u 0 20p
 

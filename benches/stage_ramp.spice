@@ -40,15 +40,17 @@ xs2 vdda vssa vbp vbc vbn low high high vo2 charge_stage
 xr vdda vssa vbp vbc vbn ref_charge ref_charge_b reset vref reference_stage
 xcap vssa vo1 vo2 vref cap_array
 
-* comparator inputs, pfet W=60 L=0.18 on a 5 uA tail each
-xin1 0 vo1 cs1 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail1 vdda cs1 5u
-xin2 0 vo2 cs2 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail2 vdda cs2 5u
-xin3 0 vref cs3 vdda sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
-itail3 vdda cs3 5u
+* comparator, parked with its latch clock low, as the load on the held nodes and the reference
+* WINDOW is held low, as the clock buffer holds it while both pairs are parked.
+.include ../spice/comparator.spice
+vpark park 0 {vdd}
+vclock clock 0 0
+vwindow window 0 0
+xcomparator vdda vssa vbn vo1 vo2 vref clock park park window comp comparator
+ccomp comp 0 10f
 
 .control
+set num_threads=1
 save v(vo1) v(vref) v(xs1.x) v(xs1.dump) v(xr.x) v(xr.dump)
 tran 10p 3.2u 0 20p
 
