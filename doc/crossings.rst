@@ -387,3 +387,30 @@ error_mv_worst              1.3134                     0.25585                  
 delay_ps_worst              3387.5                     2209                       1476.1                     1936
 failures                    0                          0                          0                          0
 =========================== ========================== ========================== ========================== ==========================
+
+Later runs
+----------
+
+The figures above predate two changes. The gate driver was resized and its testbench now loads it with the
+switches as drawn (L = 0.25 um), and stage_ramp and ramp_core now load the core with the parked comparator
+instead of one PMOS input device on each node. The rows of those three testbenches were rerun at the four
+crossings with
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings.toml gate_driver ramp_core stage_ramp \
+       --corner ss_cold_1v7_low_rc,ff_hot_1v7,ff_hot_1v9_high_rc,ss_cold_1v9 -j 2 --out build/sim/h2-x
+
+and gave the figures below (schematic). The design notes give the causes.
+
+======================= ======================== ==================== ===============
+row                     range over the crossings status               limit
+======================= ======================== ==================== ===============
+driver_rise_fall        -5.64 to 6.28 ps         met                  ±15 ps
+driver_skew             4.72 to 9.89 ps          met                  at most 15 ps
+core_slope_ratio_stage1 37.31 to 38.82           met                  37.04 to 43.48
+core_slope_ratio_stage2 35.20 to 37.11           missed at three      37.04 to 43.48
+core_held_range         0.415 to 0.540 V         met                  at most 0.56 V
+core_droop              10.8 to 26.6 mV          missed at all four   ±0.98 mV
+core_reference_reset    -0.83 to -0.28 mV        not judged, negative at most 0.33 mV
+======================= ======================== ==================== ===============

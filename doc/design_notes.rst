@@ -90,6 +90,38 @@ Gate driver rise against fall
    With 2:1 pfets the driver's rise and fall delays differed by 24 ps at tt and 47 ps at ss_cold, which is
    a CHARGE width error. Wider pfets bring it to 14 ps, with 5 ps between OUT and OUT_B (gate_driver bench).
 
+Gate driver rise against fall at the crossings
+   The charge driver's rise minus fall delay reached 15.05 ps at ff, 85 C, 1.7 V (make crossings, and runs
+   h2-drv-base3 and h2-drv-basex, schematic). Its bench also loaded it with switches of L = 0.15 um, while
+   Mp1 to Mp3 are drawn at 0.25 um. With the drawn switches, 6 fF of route and the reference's four reset
+   units on the reset driver, the same sizes gave -0.2 to 13.5 ps, and OUT_B lagged OUT by 16.4 ps at ss,
+   -20 C, 1.7 V, over the 15 ps skew row (gate_driver bench, runs h2-drv-oldload3 and h2-drv-oldloadx,
+   schematic).
+
+   Timing each internal node showed where the spread comes from. The input inverter's trip point moves
+   with the corner against the logic's 100 ps edge, which puts -6 to +11 ps into OUT's rise minus fall and
+   the same with the opposite sign into OUT_B's. The output inverter moves the other way, and the pass gate
+   adds to the input's term, less so with a wide pfet. We widened the pass pfet to 3.45 um, the OUT pfet
+   to 5 um and the OUT_B pfet to 4 um, set the input inverter to 0.96/2.88 um (the same 3.84 um of gate on
+   the logic) and the complement path's first inverter to 0.92/2.75 um. Rise minus fall is now -5.6 to
+   6.3 ps and the skew at most 9.9 ps over the three corners and four crossings (runs h2-drv-final3 and
+   h2-drv-finalx, schematic). About 12 ps of corner spread is left from the input inverter.
+
+   ================== ======================= ======================= =======================
+   corner             first sizes, old load   first sizes, drawn load new sizes, drawn load
+   ================== ======================= ======================= =======================
+   tt                 10.85 / 3.71            9.29 / 8.96             4.33 / 4.39
+   ss_cold            0.85 / 4.59             -0.19 / 16.43           -5.64 / 9.89
+   ff_hot             14.31 / 5.30            12.42 / 5.56            4.89 / 7.81
+   ss_cold_1v7_low_rc 0.85 / 4.59             -0.19 / 16.43           -5.64 / 9.89
+   ff_hot_1v7         15.05 / 4.37            13.50 / 9.58            6.28 / 5.21
+   ff_hot_1v9_high_rc 14.31 / 5.30            12.42 / 5.56            4.89 / 7.81
+   ss_cold_1v9        4.68 / 2.07             3.40 / 9.18             -1.25 / 4.72
+   ================== ======================= ======================= =======================
+
+   Each cell gives rise minus fall of the charge driver and the worst skew, in ps. The bench has no
+   resistors or capacitors of the kit, so the corners that differ only in passives give the same figures.
+
 Comparator input rebuilt on followers
    The first cut's PMOS pair changed state between the charge and the decision (above). The comparator now has
    a PMOS follower on each held node and four on VREF, each with its own 2.5 uA source, always-on NMOS pairs
@@ -175,8 +207,33 @@ Reference coupled onto the held nodes
 Crossings
 ---------
 
-Two rows of signoff/crossings.toml miss at a crossing and are open (``signoff run signoff/crossings.toml``,
-schematic). The charge driver's rise minus fall delay is 15.05 ps at ff, 85 C, 1.7 V against its 15 ps
-share, and the comparator's held-node move plus offset is 1.31 mV at ss, -20 C, 1.7 V with low resistors and
-capacitors against its 0.75 mV share. Neither circuit has been changed for them yet.
+Two rows of signoff/crossings.toml missed at a crossing in make crossings (schematic). The charge driver's
+rise minus fall delay was 15.05 ps at ff, 85 C, 1.7 V against its 15 ps share, and is now within 6.3 ps
+(Gate driver rise against fall at the crossings, above). The comparator's held-node move plus offset is
+1.31 mV at ss, -20 C, 1.7 V with low resistors and capacitors against its 0.75 mV share, and the comparator
+has not been changed for it yet.
 
+Ramp benches loaded with the comparator
+   stage_ramp and ramp_core loaded each held node and VREF with one PMOS device of the first comparator's
+   input size on an ideal 5 uA tail. They now load them with the comparator itself, parked with its latch
+   clock and strobe window low, as core_ramps does. Two rows of the core then miss at the crossings and a
+   third is not judged (run h2-x, schematic). The held node keeps rising after the charge ends, by 31 to 53 mV
+   in the next 20 ns in stage_ramp and by a further 11 to 27 mV over 3 us in ramp_core, and the stage slope 16
+   to 18 ns into the charge is 12 to 14 % steeper than 2 to 4 ns into it. Both fit the lag of the held node's
+   follower behind the charge, which the comparator's open findings list. Stage 2's slope, taken 2 to 8 ns
+   into its charge, is 4 to 6 % below stage 1's (5 to 15 ns), so its ratio falls under 37.04. VREF also ends
+   0.28 to 0.83 mV below VSSA 20 ns into its reset, and signoff does not judge that row on a negative figure.
+   No limit was set from the old load, and none was changed.
+
+   ======================= ================== ================= ===================== ===============
+   row                     crossing           old load          comparator            limit
+   ======================= ================== ================= ===================== ===============
+   core_slope_ratio_stage1 ss_cold_1v7_low_rc 37.75             37.31 (met)           37.04 to 43.48
+   core_slope_ratio_stage2 ss_cold_1v7_low_rc 37.86             35.20 (missed)        37.04 to 43.48
+   core_held_range         ss_cold_1v7_low_rc 0.490 V           0.540 V (met)         at most 0.56 V
+   core_droop              ss_cold_1v7_low_rc 0.037 mV          26.6 mV (missed)      ±0.98 mV
+   core_reference_reset    ff_hot_1v7         9.1 uV            -0.83 mV (not judged) at most 0.33 mV
+   ======================= ================== ================= ===================== ===============
+
+   The old figures are from make crossings at 4b6069d. Over the four crossings, stage 2's ratio is 35.20
+   to 37.11 (three miss), stage 1's 37.31 to 38.82, and the droop 10.8 to 26.6 mV (all four miss).
