@@ -237,3 +237,8 @@ Ramp benches loaded with the comparator
 
    The old figures are from make crossings at 4b6069d. Over the four crossings, stage 2's ratio is 35.20
    to 37.11 (three miss), stage 1's 37.31 to 38.82, and the droop 10.8 to 26.6 mV (all four miss).
+
+   At tt with the extracted core the ratios are 36.96 and 35.25 and the droop 12.3 mV, against 37.27,
+   37.33 and 0.28 mV with the old load (runs h2-ramp-new-tt and h2-ramp-old-tt-core). The conversion error
+   that an ideal comparator would see there falls from -8.3 and -4.1 LSB to 0.25 and 0.19 LSB, because
+   VREF carries four of the same followers, so the rows on the held node alone overstate what the code sees.
