@@ -62,8 +62,13 @@ signoff: rtl core build/.python-ready
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
+# Conversion control through the stock OpenROAD flow, with its figures
+flow:
+	$(PYTHON) flow/run_flow.py build/flow/make
+	$(PYTHON) -m pestac.flow_report build/flow/make
+
 # Steps not built yet: each fails, and its rows stand in signoff/pending.
-model flow datasheet:
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

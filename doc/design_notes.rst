@@ -70,6 +70,20 @@ CHARGE race in zero-delay RTL
 ``event`` is a keyword
    SystemVerilog reserves ``event``, so the port is the escaped identifier ``\event``.
 
+Logic flow
+----------
+
+Delay line stage mapped to nothing
+   The RTL stage is a wire in a kept module, so Yosys gave each stage whatever buffer its pass-through
+   insertion picked (buf_4), and one more where each line's first tap met its input. The flow now swaps every
+   stage for one sky130_fd_sc_hd__buf_2 before synthesis (flow/delay_cell.tcl) and drops the keep on the
+   taps. Slang names each copy of the stage after its instance, so the swap goes by cell type.
+
+Kept cells left unpowered
+   OpenROAD's global_connect skips instances marked dont_touch, so the kept buffers and flip-flops got no
+   supply connections when the power grid was built. The mark is lifted for that step and set again after
+   it (flow/unkeep.tcl, flow/keep.tcl).
+
 Comparator and drivers
 ----------------------
 

@@ -47,7 +47,8 @@ runs.
 | power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 125.3 | not known yet | | | see below |
 | core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.27 | 19.98 | not known yet | not known yet | met at tt |
 | dnl, model_agreement | model rows | | | | | not built yet |
-| logic_bench, logic_reset, flow rows | logic rows | | | | | not built yet |
+| logic_bench, logic_reset | logic rows | | | | | not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | | met, see Logic flow |
 
 "Not known yet" marks the rows whose runs had not ended when this was written: that CI run needs about 90 to
 100 minutes (doc/ci_time.rst), and its channel runs at the three corners and its noise runs had ended. The
@@ -90,11 +91,50 @@ buys: at tt, 12.8 pF on VBP gave 19.0 ps, 0.8 pF 19.3 ps and none 19.4 ps (schem
 gates already put about 9 pF on VBP. The planted layout fault (one source unit of stage 1 wired to stage 2) is
 caught by LVS.
 
+## Logic flow
+
+The conversion control goes through the stock OpenROAD flow scripts for sky130hd. `flow/run_flow.py RUN`
+runs synthesis through routing and the kit's KLayout DRC into the folder RUN under `build/flow`, then checks
+that the delay lines and CHARGE flip-flops came through as synthesized. `python3 -m pestac.flow_report RUN`
+reads the flow's reports and prints the three figures. The `flow` bench in `signoff/pestac.toml` runs both.
+
+The flow repairs and times the design at two Liberty corners, ss at 100 C and 1.60 V and ff at -40 C and
+1.95 V, which bracket the 1.7 to 1.9 V supply and the -20 to 85 C range. The constraints in
+`flow/constraint.sdc` give CLK its 6.25 ns period and a 5 % derate on cell and net delays, early and late.
+FRAME, RST_N, COMP and GRAY arrive up to 2.0 ns after CLK and the banked outputs leave within 2.0 ns of it.
+EVENT and STOP clock their flip-flops through the delay lines, so they are clocks too, asynchronous to CLK and
+to each other, and only CLK gets a clock tree. CHARGE1 and CHARGE2 have no output delay, because their width
+against the EVENT-to-STOP delay is the gate-level run's to judge. Hold is repaired with a 0.1 ns margin. The
+final timing is OpenSTA on the routed design with parasitics from OpenRCX, whose one rule set serves both
+corners.
+
+Each delay line stage is one sky130_fd_sc_hd__buf_2, because the RTL stage is a plain wire. The 16 buffers,
+the nets that they drive and the six flip-flops that mark the photon, start CHARGE and end it are marked
+dont_touch from synthesis on. `flow/check_kept.py` compares the final netlist with the synthesized one:
+each kept cell, its cell type, and every kept pin that a line's nets reach.
+
+| figure | limit | slow | fast | reported |
+|---|---|---|---|---|
+| violations: router DRC, antennas, KLayout DRC, slew, capacitance and fanout | 0 | | | 0 |
+| setup_slack_ns | ≥ 0 | 0.2478 (into charge_ref) | 3.1945 | 0.2478 |
+| hold_slack_ns | ≥ 0 | 0.4007 | 0.1324 (RST_N removal at edge_count) | 0.1324 |
+
+These come from `signoff sim signoff/pestac.toml flow --corner tt -j 1 --out build/sim/h3-flow`, which took
+4 min 24 s of wall time and 5.9 CPU-minutes with two OpenROAD threads, and a second run of `flow/run_flow.py`
+gave the same figures.
+
+The stop flip-flop's aperture is not yet where it should be. OpenSTA on the routed netlist, without derate,
+puts the last photon that still ends at a falling STOP 0.39 ns before that edge at the slow corner and
+0.09 ns before it at the fast one, because the stop line (0.86 ns at the slow corner) is shorter than the
+photon flip-flop's clock-to-Q plus the stop flip-flop's setup time (1.18 ns). The replica flip-flop that
+is to fix this is still open in `signoff/pending` (photon_after_stop).
+
 ## Status
 
-The whole channel converts on transistors with the drawn and extracted ramp core. Not built yet: the
-real-number model with its code-density and agreement benches, the logic's bench around the model, and the
-logic's flow and gate-level run. Each of these, each figure not met yet and the comparator's open review
+The whole channel converts on transistors with the drawn and extracted ramp core, and the control logic goes
+through the stock OpenROAD flow with no violation and positive slack. Not built yet: the real-number model with
+its code-density and agreement benches, the logic's bench around the model, and the routed logic's gate-level
+run. Each of these, each figure not met yet and the comparator's open review
 findings stand in `signoff/pending` with their reasons. The design's history is in `doc/design_notes.rst`, the
 error budget with the measured spread in `doc/error_budget.rst`, the reviews with the test that covers each
 finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's time in `doc/ci_time.rst`.
@@ -114,7 +154,7 @@ channel; `doc/ci_time.rst` has the CPU-minutes of each bench and the runs that m
 
 ## Use
 
-Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, signoff, Magic and netgen (used by signoff for DRC, LVS and extraction), KLayout's Python module in `$PYTHON_EXE`, the sky130A kit in `$PDK_ROOT`, and Python 3
+Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, signoff, Magic and netgen (used by signoff for DRC, LVS and extraction), KLayout's Python module in `$PYTHON_EXE`, the sky130A kit in `$PDK_ROOT`, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, Yosys (with its built-in `read_slang`) and KLayout, and Python 3
 with the packages in `requirements.txt`.
 
 | command | what it does |
@@ -126,7 +166,8 @@ with the packages in `requirements.txt`.
 | `make stages-corners`, `make comparator-corners`, `make gate_driver-corners` | the block benches |
 | `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
 | `make crossings` | the block benches at the four crossings of `signoff/crossings.toml` |
-| `make model`, `make flow`, `make datasheet` | not built yet; each fails and says so |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow/make`, then its three figures |
+| `make model`, `make datasheet` | not built yet; each fails and says so |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -137,9 +178,10 @@ with the packages in `requirements.txt`.
 | `spice/` | one subcircuit a block: bias, charge stages, cap array, ramp core, comparator, gate driver, clock buffer, channel |
 | `layout/` | the script that draws the ramp core with the kit's layers and explicit wires |
 | `rtl/` | the conversion control, synthesisable SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for the conversion control, its run script and the check of the kept cells |
 | `bench_rtl/` | the d_cosim wrapper with the bench Gray counter |
 | `benches/` | ngspice decks: channel, linearity, power, block benches, the SPAD model and the photon generator |
-| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error) and the noise estimate |
+| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error), the noise estimate, and the reader of the flow's reports |
 | `tests/` | pytest tests, the RTL testbench, and the planted faults |
 | `signoff/` | the locked limits, the configurations (channel, drawn ramp core, crossings), and the pending list |
 | `doc/` | error budget, design review, design notes, CI time, and the scripts that draw the two plots |
