@@ -135,5 +135,5 @@ the first cut's comparator, and that run was not finished when this was written,
 estimate from the runs that had ended.
 
 The flow bench, which takes the control logic through the OpenROAD flow on two threads, was timed apart from
-these: ``signoff sim signoff/pestac.toml flow --corner tt -j 1`` took 4.4 minutes of wall time and 5.9
-CPU-minutes, so it adds about 6 CPU-minutes to CI. Its time limit is 20 minutes.
+these: ``signoff sim signoff/pestac.toml flow --corner tt -j 1`` took 4.4 to 4.6 minutes of wall time and
+5.9 to 6.2 CPU-minutes in two runs, so it adds about 6 CPU-minutes to CI. Its time limit is 20 minutes.

@@ -120,8 +120,8 @@ each kept cell, its cell type, and every kept pin that a line's nets reach.
 | hold_slack_ns | ≥ 0 | 0.4007 | 0.1324 (RST_N removal at edge_count) | 0.1324 |
 
 These come from `signoff sim signoff/pestac.toml flow --corner tt -j 1 --out build/sim/h3-flow`, which took
-4 min 24 s of wall time and 5.9 CPU-minutes with two OpenROAD threads, and a second run of `flow/run_flow.py`
-gave the same figures.
+4.4 to 4.6 minutes of wall time and 5.9 to 6.2 CPU-minutes with two OpenROAD threads in two runs. `make flow`
+and a plain run of `flow/run_flow.py` gave the same figures.
 
 The stop flip-flop's aperture is not yet where it should be. OpenSTA on the routed netlist, without derate,
 puts the last photon that still ends at a falling STOP 0.39 ns before that edge at the slow corner and
