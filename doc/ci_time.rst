@@ -173,3 +173,7 @@ So the channel bench stays at about 12 CPU-minutes a run, and one linearity run 
 runs, three linearity runs and the rest, CI needs about 690 CPU-minutes, and its last landing run took 91
 minutes (5,431 s). The 60-minute target is missed, and the longest single run, linearity at one corner, is
 already longer than that target. The item stays open in signoff/pending with this figure.
+
+The flow bench, which takes the control logic through the OpenROAD flow on two threads, was timed apart from
+these: ``signoff sim signoff/pestac.toml flow --corner tt -j 1`` took 4.4 to 4.6 minutes of wall time and
+5.9 to 6.2 CPU-minutes in two runs, so it adds about 6 CPU-minutes to CI. Its time limit is 20 minutes.
