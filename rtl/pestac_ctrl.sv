@@ -5,12 +5,12 @@
 // first high comparator decision is banked. Edge n is the n-th CLK rising edge
 // after the one that samples FRAME high, which is edge 0.
 //
-// A replica flip-flop must hold the excess of the STOP delay over clock-to-Q
-// plus setup between 0 and 78 ps at every corner, since a photon within that
-// excess after a falling STOP is taken as before it and reads code 0 instead
-// of 127, and the routed CHARGE pulse width minus the EVENT-to-STOP delay must
-// stay within the same 78 ps offset budget through matched cells; neither
-// shows in zero-delay RTL simulation.
+// A replica flip-flop must hold the centre of the stop flip-flop's aperture
+// within 20 ps of the falling STOP at every corner, since a photon caught in
+// the aperture after a falling STOP is taken as before it and reads code 0
+// instead of 127. The routed CHARGE width minus the EVENT-to-STOP delay must
+// stay within the routed logic's 20 ps share of the offset budget through
+// matched cells. Neither shows in zero-delay RTL simulation.
 module pestac_ctrl (
   input  logic       clk,
   input  logic       rst_n,

@@ -6,8 +6,8 @@ module pestac_delay #(
   output logic out
 );
 
-  // The taps carry keep so synthesis leaves the buffer chain in place; the
-  // delay comes from the mapped cells and is zero in RTL simulation.
+  // The flow maps each stage to one kit buffer and keeps it. The delay comes
+  // from those cells and is zero in RTL simulation.
   (* keep *) logic [STAGES:0] tap;
 
   assign tap[0] = in;
