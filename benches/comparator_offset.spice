@@ -5,7 +5,7 @@
 
 * The first strobes after unparking may decide high before the pair has settled (the logic reads COMP
 * from edge 9 on), so the threshold is taken from the first rise 20 ns into the sweep.
-* The reference steps 0.1 mV per strobe from 12 mV below the held level to 4 mV above it, so the ramp lag
+* The reference steps 0.15 mV per strobe from 20 mV below the held level to 4 mV above it, so the ramp lag
 * that the lead current cancels in operation is absent here and the mean shows that lead current alone.
 .param level=0.3
 .param period=6.25n
@@ -26,8 +26,8 @@ xcs1 vo1 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcs2 vo2 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * reference sweep, once for each stage
-vsweep sweep 0 pwl(0 {level-12m} {t_start_1} {level-12m} {t_start_1+sweep} {level+4m}
-+ {t_start_2} {level-12m} {t_start_2+sweep} {level+4m})
+vsweep sweep 0 pwl(0 {level-20m} {t_start_1} {level-20m} {t_start_1+sweep} {level+4m}
++ {t_start_2} {level-20m} {t_start_2+sweep} {level+4m})
 rsweep sweep vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

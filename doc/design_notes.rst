@@ -110,6 +110,64 @@ Comparator input rebuilt on followers
    - With L = 1 um latch devices the decision took 3.3 to 3.9 ns against 3.0 ns of CLK high. L = 0.5 um
      gives 1.1 to 2.3 ns.
 
+Comparator reworked for offset, latch speed and headroom
+   The comparator's own review (design review, cases 20 to 24) and the offset bench left five faults. The
+   offset sigma was 1.93 and 2.01 mV, VREF lagged an unloaded 4·Cs at the ramp start, the held follower could
+   not track a 25 V/us charge, the latch left small inputs unresolved at ss, -20 C, 1.7 V with low R and C,
+   and the pairs' tails had 4 mV of headroom at ff_hot. The comparator bench now charges Cs at 25 V/us up to
+   edge 3 and measures each decision against unloaded copies of Cs and 4·Cs. Its error is the code offset
+   that the comparator adds, including the charge that the followers take from VREF. On the old comparator
+   that error was 1.0 to 2.2 mV over tt, ss_cold and ff_hot, and 1.84 mV at ss_cold_1v7_low_rc.
+
+   We made the following attempts (schematic, 30 samples at tt for the sigma, comparator bench for the rest):
+
+   ====  ================================================  =========================================================
+   #     change                                            result
+   ====  ================================================  =========================================================
+   1     followers L 0.5 to 0.75 um, pairs W 24 to 40 um,  sigma 1.25 and 1.39 mV. Latch time constant 50 to 100 ps.
+         loads 55 to 70 kOhm, latch with short cross       Error 2.0 to 3.2 mV, and 4.3 mV at ss_cold with 0.56 V
+         devices, differential detectors                   held, before the lead was set again
+   2     followers L 1 um at 3.75 uA                       sources 10 mV from saturation at ss_cold with 0.56 V
+                                                           held, preamplifier gain down 20 %. Dropped.
+   3     pairs W 60 um, loads 90 kOhm                      preamplifier output pole about 7.6 ns, error spread
+                                                           3.8 mV over levels and corners. Dropped.
+   4     lead switched on with its pair                    its turn-on kicked VBN by 5 mV and the error spread
+                                                           grew to 3.9 mV. Dropped.
+   5     pairs W 48 um, loads 80 kOhm, lead 440 nA         sigma 1.35 and 1.19 mV, error -1.57 to +1.57 mV at tt,
+         (kept)                                            ss_cold and ff_hot, -1.52 to +0.93 mV at the crossings
+   6     old followers and pairs with the new latch        error 0.74 to 1.72 mV at tt, ss_cold and
+         (not kept)                                        ss_cold_1v7_low_rc before the lead was set again, a
+                                                           spread of about ±0.5 mV. Sigma not run, about 1.9 mV
+                                                           from the device sensitivities.
+   ====  ================================================  =========================================================
+
+   The error against the copies comes mostly from the reference path. The followers on VREF must charge their
+   outputs at the ramp's slope, so their Vsg drops, their gates take charge from VREF, and the preamplifier's
+   output pole adds its own delay. The lead current cancels the sum at one point, but the sum grows with the
+   followers' gate area and the load on their outputs, and those are the areas that set the offset sigma. We
+   found no sizing within the 20 uW that meets the 1.3 mV aim for the sigma and the 0.75 mV share for the error
+   together. The error that is left changes with the held level by about 1 mV and with temperature by about
+   0.7 mV, because the lead's shift follows kT/q while the output pole's delay does not.
+
+   The latch's cross devices are now L = 0.25 um (NMOS) and L = 0.15 um (PMOS). At ss_cold_1v7_low_rc the
+   split of the two sides grows with a time constant of 55 to 99 ps, down from 360 to 760 ps. The detectors
+   that set the output latch are differential, so both sides sagging together no longer sets and resets it.
+   The longer followers and wider pairs raise the common source by about 75 mV, which leaves the tail
+   79 mV above saturation at ff_hot with both inputs at 0 V.
+
+   The top of the held range stays tight. At ss, -20 C, 1.7 V with 0.56 V held the follower sources sit
+   48 mV above saturation (88 mV before), the followers' input capacitance rises from 6.3 fF to 12.4 fF
+   on a held node and 13.2 fF on each reference follower, and the error there is among the largest.
+   Below 0.45 V, and at tt and ff_hot over the whole range, the input capacitance is within 0.2 fF of the
+   old comparator's on each held node and within 0.4 fF on VREF.
+
+   In the channel bench at tt with the extracted core the codes are 11 and 113 on stage 1 and 11 and 112 on
+   stage 2 for 1.98 and 17.98 ns, a largest error of 3.06 LSB against 2.07 LSB before (function_typ, met).
+   The old comparator's error of +1.2 to +1.5 mV at tt had hidden part of the channel's negative offset. The
+   power bench gives 128.6 uW at tt, and the comparator bench 37.3 uA of idle current (37.1 uA before).
+   The noise bench at tt gives 149 uV for the comparator against 192 uV before, and 19.7 ps of timing noise
+   in all against 20.4 ps.
+
 First held voltage after power-up 6 mV low
    In the channel bench the first observed held voltage read 6.7 mV below the later ones (schematic, tt), and
    its code one to three LSB low. The held nodes float in the operating point, before the logic drives the
@@ -177,6 +235,7 @@ Crossings
 
 Two rows of signoff/crossings.toml miss at a crossing and are open (``signoff run signoff/crossings.toml``,
 schematic). The charge driver's rise minus fall delay is 15.05 ps at ff, 85 C, 1.7 V against its 15 ps
-share, and the comparator's held-node move plus offset is 1.31 mV at ss, -20 C, 1.7 V with low resistors and
-capacitors against its 0.75 mV share. Neither circuit has been changed for them yet.
+share, and the driver has not been changed for it yet. The comparator's error at the decision, now read
+against unloaded copies of Cs and 4·Cs, is 1.52 mV at the worst crossing against its 0.75 mV share, after
+the rework described under "Comparator reworked for offset, latch speed and headroom".
 

@@ -165,9 +165,13 @@ covered" means that the part the case needs is not built, and the case stands in
        (tt), 0.98 mV (ss, -20 C, 1.7 V, low R and C) and 1.00 mV (ff_hot) below an unloaded 4·Cs, which puts
        +0.88, +0.89 and -0.95 mV of offset on low codes, over the comparator's 0.75 mV share.
      - moderate
-     - Not mended yet: less follower gate capacitance or more follower current. The comparator bench must
-       measure against unloaded copies of Cs and 4·Cs to show it.
-     - open, listed in signoff/pending (comparator_review).
+     - The comparator bench measures each decision against unloaded copies of Cs and 4·Cs, and the lead
+       current (about 440 nA) is set to cancel the charge taken from VREF together with the followers' lag.
+       The offset work made the followers longer and the pairs wider, so VREF is now 1.1 to 1.3 mV below
+       its copy 12.5 ns into the ramp. The error at the decision lies within ±1.57 mV at tt, ss_cold and
+       ff_hot and reaches 1.52 mV at the crossings (schematic), over the 0.75 mV share.
+     - comparator bench at three corners and four crossings (error_mv_worst); open, listed in
+       signoff/pending (comparator_error at the crossings).
    * - 21
      - The held node's follower cannot track a 25 V/us charge: its Vsg falls by about 0.1 V during a 20 ns
        charge, so the held node ends 52 to 70 mV low and creeps back over about 90 ns. The end value does
@@ -175,16 +179,24 @@ covered" means that the part the case needs is not built, and the case stands in
        so no code error came of it, but the rule as written (same state at the end of the charge and at the
        decision) is not met.
      - moderate
-     - Not mended yet: about 2.3 uA more follower current, or the rule restated against the state at reset
-       release with a bench case that ends a 25 V/us charge at edge 3.
-     - open, listed in signoff/pending (comparator_review).
+     - The rule is restated against the reset: the held node's follower has the same current, Vsg and
+       drain at the release of the stage's reset and at the decision, so the charge on Cs ends on the same
+       input whatever the charge did on the way. A 25 V/us charge now takes 13 to 117 mV onto the follower's
+       gate (0.05 to 0.56 V held, all corners), which returns before the decision.
+     - comparator bench: every charge ends at edge 3, the last edge before unpark, and its decision is
+       measured against an unloaded copy of Cs at three corners and four crossings. What is left of the
+       error is counted under case 20.
    * - 22
      - At ss, -20 C, 1.7 V with low R and C the latch's decide nodes sag to about 0.6 V and regenerate with a
        0.63 to 0.93 ns time constant, so inputs under about 0.9 mV at the comparator input are not resolved
        within the 3.12 ns strobe and the output latch's release race decides (+0.11 to +0.23 mV).
      - moderate
-     - Not mended yet: stronger regeneration, and set and reset detectors that trip well below 0.6 V.
-     - open, listed in signoff/pending (comparator_review).
+     - Shorter cross devices (NMOS W/L 12/0.25, PMOS 4/0.15) and differential detectors. A detector
+       conducts only once its own side is a threshold below the other, so both sides sagging together never
+       reach the output latch, and a strobe that does not resolve leaves COMP low for that count. The split
+       grows with a time constant of 55 to 99 ps at ss, -20 C, 1.7 V with low R and C, and 32 to 103 ps at tt,
+       ss_cold and ff_hot (schematic).
+     - comparator bench (latch_tau_ps_worst) at three corners and four crossings.
    * - 23
      - The window opens 0.6 ns after a CLK edge, so the first strobe after unpark lasts 2.5 ns, finds the
        preamplifier still balanced, and sets COMP at tt and ff_hot until strobe 5.
@@ -195,6 +207,7 @@ covered" means that the part the case needs is not built, and the case stands in
      - At ff, 85 C, 1.9 V with 0 V held the pair's tail has 4 mV above its saturation voltage, its current is
        8.47 uA against 9.09 uA at 0.56 V held, and the preamplifier's gain falls from 4.4 to 2.9.
      - minor
-     - Not mended yet: a wider tail mirror or a higher pair common mode.
-     - open, listed in signoff/pending (comparator_review).
+     - A higher pair common mode. Followers of L = 0.75 um and pairs of W = 48 um lift the common source
+       by about 75 mV, so the tail is 79 mV above saturation at ff_hot with 0 V on both inputs (schematic).
+     - comparator bench (tail_margin_mv_least) at three corners and four crossings.
 

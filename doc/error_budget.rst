@@ -91,26 +91,42 @@ The two parts of the channel that the stages share were measured alone over the 
 samples at tt, on the schematic, and the budget above is set beside them. The ramp core was run with an
 ideal comparison (the code is the time at which VREF passes the held level, over 6.25 ns), loaded by one
 PMOS follower of 1 uA on each node, and the comparator with a slow reference sweep (comparator_offset,
-0.1 mV resolution).
+0.15 mV resolution).
 
 =============================================  ============  ============  ============  ============
 term (sigma over 30 samples, tt)               budget 2 ns   measured      budget 18 ns  measured
 =============================================  ============  ============  ============  ============
 ramp core, stage 1 (start, pedestals, ratio)   0.17 LSB      0.14 LSB      0.63 LSB      0.87 LSB
 ramp core, stage 2                             0.17 LSB      0.18 LSB      0.63 LSB      0.94 LSB
-comparator threshold, stage 1 path             0.67 LSB      0.49 LSB      0.67 LSB      0.49 LSB
-comparator threshold, stage 2 path             0.67 LSB      0.51 LSB      0.67 LSB      0.51 LSB
+comparator threshold, stage 1 path             0.67 LSB      0.35 LSB      0.67 LSB      0.35 LSB
+comparator threshold, stage 2 path             0.67 LSB      0.31 LSB      0.67 LSB      0.31 LSB
 =============================================  ============  ============  ============  ============
 
 The core's figures come from an earlier version of the core_ramps deck, run from signoff/pestac.toml as
 ``signoff sim signoff/pestac.toml core_ramps --corner tt --samples 30`` with the 46 fF trim (the core's
 full-scale range has a sigma of 0.155 ns, 0.78 %), and the comparator's from ``signoff sim
-signoff/pestac.toml comparator_offset --corner tt --samples 30`` (1.93 and 2.01 mV, of which about 1.7 mV is
-shared by both paths). The current ratio spreads more than the 0.53 % budgeted, because the source units are
-39 um², not the 60 um² that the budget assumed. With quantisation the root sum of squares is about 0.6 LSB at
-2 ns and 1.1 LSB at 18 ns, under the 1.5 LSB of the spread rows. The comparator's 1.93 to 2.01 mV stays over
-the 1.5 mV that we aim at, and about 1.5 mV of its shared part is not explained by the device-by-device
-sensitivities.
+signoff/pestac.toml comparator_offset --corner tt --samples 30`` on the reworked comparator (1.35 and
+1.19 mV, of which about 0.2 mV is shared by both paths, schematic). The current ratio spreads more than the
+0.53 % budgeted, because the source units are 39 um², not the 60 um² that the budget assumed. With
+quantisation the root sum of squares is about 0.5 LSB at 2 ns and 1.0 LSB at 18 ns, under the 1.5 LSB of the
+spread rows. The comparator is now under the 1.5 mV that we aim at.
+
+The comparator's terms follow from the threshold shift that a known gate offset on one device produces in the
+same bench at tt (schematic). A follower or a pair device moves the threshold by its own offset, a latch input
+device by about a tenth of it, a latch cross device by about a twentieth, and the latch's PMOS pair by less
+than 0.02.
+
+=======================================  ===========  ============================================
+comparator term (one path, sigma)        at input     sized by
+=======================================  ===========  ============================================
+held follower, W/L 80/0.75               0.76 mV      follower area, limited by its Vsg at ss_cold
+follower source current                  0.2 mV       source area
+input pair, W/L 48/1 each                0.7 mV       pair area, limited by the load it puts on the
+                                                      followers
+four reference followers, shared         0.4 mV       as the held follower, averaged over four
+latch, shared                            0.35 mV      preamplifier gain of 6 to 12
+root sum of squares                      1.2 mV       30 samples gave 1.35 and 1.19 mV
+=======================================  ===========  ============================================
 
 Gain error
 ----------
@@ -145,12 +161,13 @@ term                                           size              how it is held
 gate driver rise against fall delay            14 ps worst       matched two-stage paths in each driver
 end-of-charge pedestal, after Mp3              +1.2 to +1.6 mV   half-size dummy in antiphase
 stage reset pedestal on Cs                     -3.3 to -5.3 mV   cancelled by four reset units on 4·Cs
-comparator move and systematic offset          -0.15 to 0.64 mV  followers on every input, always-on pairs
+comparator error at the decision               ±1.57 mV          lead current on the held followers
 =============================================  ================  ==============================================
 
-The comparator's figure is the move of the held node from the end of the charge to the decision plus its
-threshold, in the comparator bench at 0.05, 0.3 and 0.56 V held and three corners. Its review found more at
-the ramp start (design review, case 20), which is still open.
+The comparator's figure is the reference's lead over the held level at the decision, both read on unloaded
+copies of Cs and 4·Cs, in the comparator bench at 0.05, 0.3 and 0.56 V held, three corners and four crossings
+(schematic). It takes in the held node's move after a 25 V/us charge, the charge that the followers take
+from VREF, and the comparator's systematic offset. It is over the 0.75 mV share (design review, case 20).
 
 Droop
 -----

@@ -26,34 +26,35 @@ xpc out c mid2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * The well is tied to the source and the current never changes, so the held node sees the same gate state at
 * the end of the charge and at the decision, whatever the pairs and the latch do behind it.
 .subckt comparator_follower vdda vssa bias in out
-* 192 um2: 0.42 mV sigma on the follower; W/L 12 keeps it saturated with 0.16 V (ss_cold, 0.56 V held)
+* 192 um2: 0.2 mV of follower Vsg from its current mismatch; W/L 12 keeps it saturated (ss_cold, 0.56 V held)
 xp_source out bias vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* short and wide: Vsg 0.98 V at ss_cold; 40 um2 for 0.93 mV sigma; gate to drain only 0.2 fF on the held node
-xp_follower vssa in out out sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 60 um2 for 0.76 mV sigma; W stays 80, so the held node still sees 6.4 to 6.6 fF; L 0.75 lifts Vsg to 1.02 V at
+* ss_cold, which leaves the source 48 mV above saturation with 0.56 V held and gives the pairs' tails headroom
+xp_follower vssa in out out sky130_fd_pr__pfet_01v8 w=80 l=0.75 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * nwell of the follower, about 100 um2, to the substrate
 cw_well out vssa 10f
 .ends comparator_follower
 
 * lead current
-* Four IbiasN units in series sink about 190 nA from a held-side follower output. That moves it down by the
-* lag that the rising reference builds up on its way to the latch, which is the charge of the reference-side
-* capacitance at the ramp's slope divided by the same follower transconductance, so the shift tracks it.
-.subckt comparator_lead vssa vbn out
+* An IbiasN unit and a shorter one in series sink about 440 nA from a held-side follower output. That moves it
+* down by the lag that the rising reference builds up on its way to the latch: the reference followers' own lag,
+* the charge they take from VREF, and the preamplifier's output pole. The first two are the charge of
+* capacitance at the ramp's slope over the same follower transconductance, so the shift tracks them.
+.subckt comparator_lead vssa vbn out lead_length=1.65
 xn1 out vbn s1 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 s1 vbn s2 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3 s2 vbn s3 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a quarter unit: the series length sets the lead, chosen from the comparator bench at three corners
-xn4 s3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The series length sets the lead. It centres the error against unloaded copies of Cs and 4·Cs over the
+* comparator bench's three corners and four crossings.
+xn2 s1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l={lead_length} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comparator_lead
 
 * one input pair with its own tail, steered to the loads or to VDDA
 * The pair conducts its tail in both states and its drains stay below the cascodes, so parking and the latch
 * strobes never reach the follower outputs.
 .subckt comparator_pair vdda vssa vbn held ref drain_held drain_ref select park
-* 24 um2 each: 0.69 mV sigma; wide for gm/I, which sets the gain that hides the latch's offset
-xn_held pair_held held common vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xn_ref pair_ref ref common vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* twelve IbiasN units: about 10 uA, saturated at 0.22 V (ff_hot, 0.05 V held)
+* 48 um2 each: 0.7 mV sigma for the pair; wide for gm/I, which sets the gain that hides the latch's offset
+xn_held pair_held held common vssa sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xn_ref pair_ref ref common vssa sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* twelve IbiasN units: about 10 uA, 79 mV above saturation at ff_hot with 0 V on both inputs
 xn_tail common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * wide and short: the gate at VDDA leaves the pair's drains 0.9 V up at ss_cold
 xn_cascode_held drain_held select pair_held vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -87,29 +88,39 @@ xselect1 VDDA VSSA PARK1 select1 comparator_inverter
 xselect2 VDDA VSSA PARK2 select2 comparator_inverter
 xpair1 VDDA VSSA VBN held1 reference drain_held drain_ref select1 PARK1 comparator_pair
 xpair2 VDDA VSSA VBN held2 reference drain_held drain_ref select2 PARK2 comparator_pair
-* about 55 kOhm: gain 6 to the latch (4 at ff_hot); a longer load slows the output pole, whose lag the lead does not track
-xr_held VDDA drain_held VSSA sky130_fd_pr__res_high_po w=0.69 l=110
-xr_ref VDDA drain_ref VSSA sky130_fd_pr__res_high_po w=0.69 l=110
+* about 80 kOhm: gain 9 to the latch (6 at ff_hot, 12 at ss_cold). The output pole's lag (about 4 mV at
+* the ramp's slope) does not scale with temperature as the lead does, so a longer load costs offset at the corners.
+xr_held VDDA drain_held VSSA sky130_fd_pr__res_high_po w=0.69 l=160
+xr_ref VDDA drain_ref VSSA sky130_fd_pr__res_high_po w=0.69 l=160
 
 * strobed latch, reset high while CLK is low
 * Its input pair sits on the cascoded loads, so its kick stays on the load nodes and settles before the next strobe.
-* The inputs start with most of VDDA on their gates, so the NMOS cross pair counts about 0.9 of an input
-* device at the latch input; both are sized together for under 1 mV at the comparator's input.
-xn_strobe latch_tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_in_held side_held drain_held latch_tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2: 2.4 mV, 0.4 mV at the input
-xn_in_ref side_ref drain_ref latch_tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_cross_held decide_held decide_ref side_held VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2: 1.7 mV, 0.3 mV at the input
-xn_cross_ref decide_ref decide_held side_ref VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp_cross_held decide_held decide_ref VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ counts under an eighth of an input device
-xp_cross_ref decide_ref decide_held VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A shift of an input device's threshold moves the comparator's threshold by about a tenth of it, and one of a
+* cross device by about a twentieth. The short cross devices regenerate with a time constant of 100 ps or less
+* even at ss, -20 C, 1.7 V, where both sides first sag to 0.8 to 1 V.
+xn_strobe latch_tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_in_held side_held drain_held latch_tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2: 0.35 mV at the input
+xn_in_ref side_ref drain_ref latch_tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn_cross_held decide_held decide_ref side_held VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 um2: 0.2 mV at the input
+xn_cross_ref decide_ref decide_held side_ref VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp_cross_held decide_held decide_ref VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ acts late: under 0.02 of its offset at the input
+xp_cross_ref decide_ref decide_held VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_reset1 decide_held CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_reset2 decide_ref CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_reset3 side_held CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_reset4 side_ref CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* decision detectors
+* Each detector conducts only once its own side has fallen a threshold below the other, so the common sag of
+* both sides never reaches the output latch. A strobe that does not resolve leaves COMP low for that count.
+xn_detect_set set_b decide_ref decide_held VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_detect_reset reset_b decide_held decide_ref VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_precharge_set set_b CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_precharge_reset reset_b CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output latch, cleared outside the strobe window
-xset VDDA VSSA decide_held set comparator_inverter
-xreset VDDA VSSA decide_ref reset comparator_inverter
+xset VDDA VSSA set_b set comparator_inverter
+xreset VDDA VSSA reset_b reset comparator_inverter
 xclear VDDA VSSA WINDOW clear comparator_inverter
 xhold_set VDDA VSSA set state state_b comparator_nor2
 xhold_reset VDDA VSSA reset state_b clear state comparator_nor3
