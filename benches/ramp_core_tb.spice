@@ -52,16 +52,17 @@ save v(vo1) v(vo2) v(vref) i(vdda)
 tran 10p 3.2u 0 20p
 
 * stage slopes and held levels
-meas tran v1a find v(vo1) at=65n
-meas tran v1b find v(vo1) at=75n
-meas tran v2a find v(vo2) at=62n
-meas tran v2b find v(vo2) at=68n
-meas tran held1 find v(vo1) at=90n
-meas tran held2 find v(vo2) at=90n
+* The held node's follower lags a charge and pulls the node up by tens of mV as it catches up, settling
+* about 70 ns after the charge ends. The conversion sees the settled level, so the slopes and the droop start
+* from it, 80 to 90 ns after each charge, where VREF's own ramp has lifted each held node by under 0.2 mV.
+meas tran v1_start find v(vo1) at=59n
+meas tran v2_start find v(vo2) at=59n
+meas tran held1 find v(vo1) at=160n
+meas tran held2 find v(vo2) at=160n
 meas tran held1_late find v(vo1) at=3.1u
 meas tran vo_peak max v(vo1) from=60n to=3.1u
-let slope_stage1 = (v1b - v1a) / 10
-let slope_stage2 = (v2b - v2a) / 6
+let slope_stage1 = (held1 - v1_start) / 20
+let slope_stage2 = (held2 - v2_start) / 10
 let droop1_mv = 1000 * (held1_late - held1)
 
 * reference slope and ratios
@@ -86,6 +87,8 @@ let error2_lsb = ((cross2 - 100.05e-9) / 40 - 10e-9) / 156.25e-12
 meas tran vref_reset_10ns find v(vref) at=1.21u
 meas tran vref_reset_20ns find v(vref) at=1.22u
 meas tran vref_reset_50ns find v(vref) at=1.25u
+* The followers on VREF lag its fall and pull it under VSSA, so the row reads the size of what is left.
+let vref_reset_20ns_size = abs(vref_reset_20ns)
 
 * analog supply
 meas tran idda avg i(vdda) from=100n to=3.1u
@@ -93,6 +96,6 @@ let supply_ua = -1e6 * idda
 
 print slope_stage1 slope_stage2 slope_ref ratio1 ratio2 gain_error1_pct gain_error2_pct
 print held1 held2 droop1_mv vo_peak vref_peak error1_lsb error2_lsb supply_ua
-print vref_reset_10ns vref_reset_20ns vref_reset_50ns
+print vref_reset_10ns vref_reset_20ns vref_reset_50ns vref_reset_20ns_size
 .endc
 .end

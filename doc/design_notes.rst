@@ -214,6 +214,42 @@ Comparator reworked for offset, latch speed and headroom
    The noise bench at tt gives 149 uV for the comparator against 192 uV before, and 19.7 ps of timing noise
    in all against 20.4 ps.
 
+Lead set for the channel, and the ratio trim again
+   With the lead at 440 nA the channel read 11 at 2 ns on both stages at tt (1.98 ns, floor 12), so the rest
+   of the channel decides about one LSB early once the reference path's lag is cancelled in full. We ran the
+   channel bench at tt with the extracted core for three longer lead devices (``signoff sim
+   signoff/pestac.toml channel --corner tt --samples 0`` in copies of the tree). The codes at 2 and 18 ns
+   were 12 113 12 113 at 3 um, 12 114 12 114 at 5.5 um and 13 114 13 114 at 9 um, so the code at 2 ns turns
+   over between 5.5 and 9 um and 5.5 um puts it near the middle of the ±0.5 LSB window. The comparator bench
+   then reads the decision 3.1 to 5.3 mV late against the unloaded copies at tt, ss_cold and ff_hot, which is
+   the part of the reference path's lag that the lead now leaves in. Where the other one LSB comes from is
+   not found yet. The held levels of the channel at tt lie on a line that crosses zero about 250 ps after
+   the EVENT-to-STOP delay starts, and the core alone (core_ramps) shows a pedestal of the same sign.
+
+   The crossings of the reference with the held levels also gave the channel's gain. With the 62 fF trim
+   the 16 ns between the two delays spanned 101.4 clock periods at tt, an FSR of 20.2 ns (20.0 at ss_cold and
+   20.35 at ff_hot), so the codes at 18 ns ran one to two LSB low although core_ramps read 19.98 ns. The trim
+   is now 5.84 um on a side, about 72 fF. With both changes the channel bench reads 13 115 12 115 at tt,
+   11 114 11 114 at ss_cold and 13 114 13 114 at ff_hot (``signoff sim signoff/pestac.toml channel --corner
+   tt,ss_cold,ff_hot --samples 0``, extracted core), a largest error of 0.67, 0.65 and 1.49 LSB against 2.07,
+   0.95 and 2.48 before. DRC and LVS of the core are clean with the larger trim.
+
+Ramp benches read the settled held level
+   With the comparator as its load, ramp_core read the droop from 10 ns after the charge, while the held
+   node's follower was still catching up, and the slopes from the first nanoseconds of a charge, while the
+   follower's lag was still building. The conversion sees the level after the follower has settled, about
+   70 ns after the charge. The bench now takes each held level 80 to 100 ns after its charge and the slope as
+   that level over the charge time, so a pedestal of a few mV counts in the slope (under 1 %). At
+   ss_cold_1v7_low_rc and ff_hot_1v7 the ratios are then 41.2 to 41.5 and the droop -0.09 to +0.35 mV, all
+   within their rows (before the trim and lead changes above). The reference reset row now reads the size of
+   VREF's distance from VSSA, because the followers on VREF pull it under VSSA (-0.83 mV at ff, 85 C, 1.7 V
+   20 ns into the reset), and the row is judged at that crossing too. At 50 ns the distance is under 40 uV,
+   and the shortest reset before a ramp starts again is 30 clock periods, 187 ns. Those figures were taken
+   with the earlier comparator. With the reworked comparator, the 72 fF trim and the 5.5 um lead (``signoff
+   sim signoff/crossings.toml comparator ramp_core`` at the four crossings) the ratios are 41.5 to 42.0, the
+   droop 0.40 to 1.38 mV, over its row at ss_cold_1v7_low_rc, and VREF is 0.79 to 2.10 mV under VSSA at 20 ns
+   and under 0.11 mV at 50 ns. The larger followers take more charge from VREF as it falls. Both rows are open.
+
 First held voltage after power-up 6 mV low
    In the channel bench the first observed held voltage read 6.7 mV below the later ones (schematic, tt), and
    its code one to three LSB low. The held nodes float in the operating point, before the logic drives the

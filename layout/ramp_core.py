@@ -5,7 +5,7 @@ import argparse
 import klayout.db as db
 
 # sizes of the trim, the decoupling and the input strap, in nm
-TRIM_SIDE = 5400      # xctrim on CREF, w = l
+TRIM_SIDE = 5840      # xctrim on CREF, w = l
 DECAP_SIDE = 20000    # xcp on vbp and xcc1 on vbc, w = l
 RIN_LENGTH = 520      # xrin; Magic's full rules refuse a high-po body under 0.51 um
 

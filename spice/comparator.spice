@@ -36,14 +36,15 @@ cw_well out vssa 10f
 .ends comparator_follower
 
 * lead current
-* An IbiasN unit and a shorter one in series sink about 440 nA from a held-side follower output. That moves it
-* down by the lag that the rising reference builds up on its way to the latch: the reference followers' own lag,
-* the charge they take from VREF, and the preamplifier's output pole. The first two are the charge of
-* capacitance at the ramp's slope over the same follower transconductance, so the shift tracks them.
-.subckt comparator_lead vssa vbn out lead_length=1.65
+* An IbiasN unit and a longer one in series sink a little current from a held-side follower output. That moves
+* it down by part of the lag that the rising reference builds up on its way to the latch: the reference
+* followers' own lag, the charge they take from VREF, and the preamplifier's output pole. The first two are the
+* charge of capacitance at the ramp's slope over the same follower transconductance, so the shift tracks them.
+.subckt comparator_lead vssa vbn out lead_length=5.5
 xn1 out vbn s1 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The series length sets the lead. It centres the error against unloaded copies of Cs and 4·Cs over the
-* comparator bench's three corners and four crossings.
+* The series length sets the lead. At 1.65 um it cancelled the whole lag in the comparator bench, and the
+* channel then read 1.7 LSB low at 2 ns, because the rest of the channel sits about one LSB early. At 5.5 um
+* the channel's code at 2 ns is centred at typical and the comparator bench reads 3 to 5 mV late.
 xn2 s1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l={lead_length} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comparator_lead
 
