@@ -165,13 +165,15 @@ covered" means that the part the case needs is not built, and the case stands in
        (tt), 0.98 mV (ss, -20 C, 1.7 V, low R and C) and 1.00 mV (ff_hot) below an unloaded 4·Cs, which puts
        +0.88, +0.89 and -0.95 mV of offset on low codes, over the comparator's 0.75 mV share.
      - moderate
-     - The comparator bench measures each decision against unloaded copies of Cs and 4·Cs, and the lead
-       current (about 440 nA) is set to cancel the charge taken from VREF together with the followers' lag.
-       The offset work made the followers longer and the pairs wider, so VREF is now 1.1 to 1.3 mV below
-       its copy 12.5 ns into the ramp. The error at the decision lies within ±1.57 mV at tt, ss_cold and
-       ff_hot and reaches 1.52 mV at the crossings (schematic), over the 0.75 mV share.
-     - comparator bench at three corners and four crossings (error_mv_worst); open, listed in
-       signoff/pending (comparator_error at the crossings).
+     - The comparator bench measures each decision against unloaded copies of Cs and 4·Cs, and a lead
+       current on the held-side followers offsets the charge taken from VREF and the followers' lag. The
+       offset work made the followers longer and the pairs wider, so VREF is now 1.1 to 1.3 mV below its copy
+       12.5 ns into the ramp. A lead that cancels all of it in this bench (about 440 nA) put the error within
+       ±1.57 mV at tt, ss_cold and ff_hot, but the channel then read 1.7 LSB low at 2 ns. The lead is now set
+       for the channel's code offset, and the bench reads the decision 3.1 to 5.3 mV late (schematic), over
+       the 0.75 mV share. The one LSB by which the rest of the channel decides early is not found yet.
+     - comparator bench at three corners and four crossings (error_mv_worst), channel bench at three
+       corners; open, listed in signoff/pending (comparator_review, comparator_error at the crossings).
    * - 21
      - The held node's follower cannot track a 25 V/us charge: its Vsg falls by about 0.1 V during a 20 ns
        charge, so the held node ends 52 to 70 mV low and creeps back over about 90 ns. The end value does
