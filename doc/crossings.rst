@@ -36,8 +36,9 @@ core_slope_ratio_stage1, 2      ``ramp_core.ratio1``, ``ratio2``   37.04 to 43.4
                                                                                         ratio (nominal 40)
 core_held_range                 ``ramp_core.vo_peak``              at most 0.56 V       top of the held range
 core_droop                      ``ramp_core.droop1_mv``            ±0.98 mV             0.25 LSB over 3 us
-core_reference_reset            ``ramp_core.vref_reset_20ns``      at most 0.33 mV      VREF 20 ns into its reset from the top of
-                                                                                        the ramp, within the 13 ps pedestal share
+core_reference_reset            ``ramp_core.vref_reset_20ns_size`` at most 0.33 mV      VREF's distance from VSSA 20 ns into its
+                                                                                        reset from the top of the ramp, within the
+                                                                                        13 ps pedestal share
 driver_rise_fall                ``gate_driver.``                   ±15 ps               the gate drivers' 15 ps share of the code
                                 ``rise_fall_asymmetry_ps_switch``                       offset
 driver_skew                     ``gate_driver.skew_ps_worst``      at most 15 ps        the same share
@@ -86,7 +87,27 @@ driver_rise_fall        ff_hot_1v7           15.05 ps                  ±15 ps
 comparator_error        ss_cold_1v7_low_rc   1.31 mV                   at most 0.75 mV
 ======================= ==================== ========================= ===============
 
-Every other row holds at every crossing, and no block stops working at any of them.
+Every other row held at every crossing, and no block stopped working at any of them.
+
+Since then the gate driver was resized, the ramp benches were loaded with the comparator itself and read
+the settled held level, and the comparator was reworked with its lead set for the channel's code offset
+(design notes, under those headings). ``signoff sim signoff/crossings.toml comparator ramp_core`` and
+``... gate_driver`` at the four crossings then give these rows that differ from the table above:
+
+======================= ==================== ========================= ===============
+row                     crossing             figure                    limit
+======================= ==================== ========================= ===============
+driver_rise_fall        ff_hot_1v7           6.28 ps (met)             ±15 ps
+comparator_error        ss_cold_1v7_low_rc   4.75 mV                   at most 0.75 mV
+comparator_error        ff_hot_1v7           4.62 mV                   at most 0.75 mV
+core_droop              ss_cold_1v7_low_rc   1.38 mV                   ±0.98 mV
+core_reference_reset    ss_cold_1v7_low_rc   0.83 mV                   at most 0.33 mV
+core_reference_reset    ff_hot_1v7           2.10 mV                   at most 0.33 mV
+======================= ==================== ========================= ===============
+
+The slope ratios are 41.5 to 42.0 and the held range at most 0.543 V. The four misses stand in
+signoff/pending. The block tables below are still those of commit 4b6069d, and results/crossings.md was not
+made again.
 
 Bias
 ~~~~
