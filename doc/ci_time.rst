@@ -177,3 +177,7 @@ already longer than that target. The item stays open in signoff/pending with thi
 The flow bench, which takes the control logic through the OpenROAD flow on two threads, was timed apart from
 these: ``signoff sim signoff/pestac.toml flow --corner tt -j 1`` took 4.4 to 4.6 minutes of wall time and
 5.9 to 6.2 CPU-minutes in two runs, so it adds about 6 CPU-minutes to CI. Its time limit is 20 minutes.
+
+A run of ``.ci/run`` in a fresh clone of commit 0b6b498, with the flow bench in and the extracted core, took
+79 minutes (07:59:51 to 09:18:46 on the machine's clock, 4,735 s), while one other worker ran a model bench on
+two cores beside it. The channel configuration's rows took 3,775 s of that and its two planted faults 551 s.

@@ -26,51 +26,38 @@ channel charge reaches Cs.
 
 ## Results
 
-The extracted figures come from one run of `.ci/run` in a fresh clone of commit f5c2b08, which runs
-`signoff run` on each configuration (the commits after it change documents, the pending list and the linearity
-bench's time limit only): the ramp core is drawn and extracted (capacitance only), the rest of the channel is
-schematic with junction areas and estimated wire loads, and the logic runs in Icarus through d_cosim. The
-schematic column is the same channel with the core's schematic, from `signoff sim signoff/pestac.toml BENCH
---corner tt --schematic` (channel) and the runs named under the table; "not run" marks the rows that were not
-simulated on the final schematic. Corners: tt is 1.8 V and 27 C; ss_cold is ss, 1.7 V, -20 C with high
-resistors and capacitors; ff_hot is ff, 1.9 V, 85 C with low ones. The noise figure is an estimate from .noise
-runs.
+The extracted figures come from one run of `.ci/run` in a fresh clone of commit 0b6b498, which runs `signoff
+run` on each configuration (the commits after it change documents only): the ramp core is drawn and extracted
+(capacitance only), the rest of the channel is schematic with junction areas and estimated wire loads, and the
+logic runs in Icarus through d_cosim. The function figures at the three corners are from `signoff sim
+signoff/pestac.toml channel --corner tt,ss_cold,ff_hot --samples 0` on the same tree, and CI's own channel runs
+at tt gave the same 0.67 LSB. The table has no schematic column, because the schematic was not run again on this design. Corners: tt is 1.8 V and 27 C;
+ss_cold is ss, 1.7 V, -20 C with high resistors and capacitors; ff_hot is ff, 1.9 V, 85 C with low ones. The
+noise figure is an estimate from .noise runs.
 
-| row | limit | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
-|---|---|---|---|---|---|---|
-| function_typ: largest \|code − delay/LSB\| at 2 and 18 ns, both stages | ≤ 4 LSB at tt | 1.94 | 2.07 | | | met |
-| function_corners: the same at every corner | ≤ 12 LSB | 1.94 | 2.07 | 0.95 | 2.48 | met |
-| fsr_stage1, fsr_stage2: full-scale range | 18.4 to 21.6 ns | not run | not known yet | not known yet | not known yet | see below |
-| inl_stage1, inl_stage2: largest residue at seven delays | ≤ 2 LSB | not run | not known yet | not known yet | not known yet | see below |
-| timing_noise, estimate from .noise | ≤ 40 ps rms (stretch 20) | 18.2 | 20.4 | 21.3 | 19.7 | met; stretch missed at tt and ss_cold |
-| spread_2ns and spread_18ns of each stage: sigma over 30 mismatch samples | ≤ 1.5 LSB at tt | not run | not known yet | | | see below |
-| power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 125.3 | not known yet | | | see below |
-| core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.27 | 19.98 | not known yet | not known yet | met at tt |
-| dnl, model_agreement | model rows | | | | | not built yet |
-| logic_bench, logic_reset | logic rows | | | | | not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | | met, see Logic flow |
+| row | limit | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
+|---|---|---|---|---|---|
+| function_typ: largest \|code − delay/LSB\| at 2 and 18 ns, both stages | ≤ 4 LSB at tt | 0.67 | | | met |
+| function_corners: the same at every corner | ≤ 12 LSB | 0.67 | 0.65 | 1.49 | met |
+| fsr_stage1, fsr_stage2: full-scale range | 18.4 to 21.6 ns | 19.88 / 19.92 | 19.77 / 19.81 | 20.20 / 20.24 | met |
+| inl_stage1, inl_stage2: largest residue at seven delays | ≤ 2 LSB | 0.54 / 0.71 | 0.44 / 0.64 | 0.47 / 1.14 | met |
+| timing_noise, estimate from .noise | ≤ 40 ps rms (stretch 20) | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
+| spread_2ns and spread_18ns, stage 1 and stage 2: sigma over 30 mismatch samples | ≤ 1.5 LSB at tt | 0.50, 1.13 / 0.72, 1.16 | | | met |
+| power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 128.6 | | | met |
+| core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.75 | 19.64 | 19.90 | met |
+| dnl, model_agreement | model rows | | | | not built yet |
+| logic_bench, logic_reset | logic rows | | | | not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | met, see Logic flow |
 
-"Not known yet" marks the rows whose runs had not ended when this was written: that CI run needs about 90 to
-100 minutes (doc/ci_time.rst), and its channel runs at the three corners and its noise runs had ended. The
-extracted core_fsr at tt is from `signoff sim signoff/ramp_core.toml core_ramps --corner tt` after the trim was
-resized. The schematic power figure is from `signoff sim signoff/pestac.toml power --corner tt` with the
-schematic core and the earlier 46 fF trim, up from 79 uW in the first cut because the comparator draws about
-70 uA while converting. The core's own 30-sample spread and the comparator's offset sigma, measured alone, are
-in doc/error_budget.rst; from them we expect about 0.6 LSB at 2 ns and 1.1 LSB at 18 ns. The first 12 of that
-CI run's 30 samples gave sigmas of 0.65 and 1.30 LSB (stage 1, 2 and 18 ns) and 0.58 and 0.79 LSB (stage 2).
-
-The schematic noise figure is from `signoff sim signoff/pestac.toml noise`, run before the core had its layout
-key and as the comparator was finished (18.2, 19.2 and 17.4 ps at tt, ss_cold and ff_hot). The schematic core_fsr comes
-from `signoff sim signoff/ramp_core.toml core_ramps --schematic` (19.27, 19.21 and 19.35 ns at tt, ss_cold and
-ff_hot). The extracted core carries about 29 fF of wiring on each held node against the few fF that the
-schematic estimated, which lowers the stage slope from 24.1 to 21.8 uV/ps at tt. The 62 fF ratio trim was sized
-on the extracted core, so the schematic now reads about 3 % steep.
-
-At 2 and 18 ns the extracted channel reads 12 and 113 (stage 1) and 12 and 114 (stage 2) at tt, against
-floor(delay/LSB) of 12 and 115. At ff_hot stage 2 reads 12 at 2 ns against 13, one LSB under the ±0.5 LSB that
-the code offset is designed for. The comparator's review found offsets at the ramp start and a slow latch at
-the cold, low-supply crossing, and two rows of the crossings configuration miss. These are open and listed in
-`signoff/pending` and `doc/design_review.rst`.
+The channel reads 13 and 115 (stage 1) and 12 and 115 (stage 2) at tt for 1.98 and 17.98 ns, against
+floor(delay/LSB) of 12 and 115, 11 and 114 on both stages at ss_cold (1.71 and 17.71 ns, floor 10 and 113)
+and 13 and 114 on both at ff_hot (2.04 and 18.04 ns, floor 13 and 115). The comparator's lead is set so that
+the code at 2 ns sits in the middle of its window at tt, and the ratio trim (72 fF) was sized again from the
+channel's own crossings, which put its gain about 1 % under what the core alone showed (doc/design_notes.rst).
+The comparator's offset sigma, measured alone over 30 samples at tt, is 1.35 and 1.19 mV on the two stage
+paths (`make comparator-offset`, schematic). The comparator bench reads its decision 3 to 5 mV late against
+unloaded copies of Cs and 4·Cs, the rest of the channel about one LSB early, and that split, the reference
+followers' lag and three rows of the crossings configuration are open in `signoff/pending`.
 
 ![Channel bench at tt](doc/channel_tt.png)
 
@@ -131,13 +118,15 @@ is to fix this is still open in `signoff/pending` (photon_after_stop).
 
 ## Status
 
-The whole channel converts on transistors with the drawn and extracted ramp core, and the control logic goes
-through the stock OpenROAD flow with no violation and positive slack. Not built yet: the real-number model with
-its code-density and agreement benches, the logic's bench around the model, and the routed logic's gate-level
-run. Each of these, each figure not met yet and the comparator's open review
-findings stand in `signoff/pending` with their reasons. The design's history is in `doc/design_notes.rst`, the
-error budget with the measured spread in `doc/error_budget.rst`, the reviews with the test that covers each
-finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's time in `doc/ci_time.rst`.
+The whole channel converts on transistors with the drawn and extracted ramp core, every transistor row of the
+specification is met at tt, ss_cold and ff_hot and over 30 mismatch samples, and the control logic goes
+through the stock OpenROAD flow with no violation and positive slack. Still open, each in `signoff/pending`
+with its figure: the real-number model with its code-density and agreement benches, the logic's bench around
+the model, the routed logic's gate-level run, the datasheet, the comparator's error at the decision (design
+review case 20), three rows of the crossings configuration, and CI's time. The design's history is in
+`doc/design_notes.rst`, the error budget with the measured spread in `doc/error_budget.rst`, the reviews with
+the test that covers each finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's
+time in `doc/ci_time.rst`.
 
 ## Sign-off
 
@@ -149,7 +138,8 @@ configurations in `signoff/`: the channel (`pestac.toml`, with the locked limits
 own).
 
 CI aims at 30 minutes and misses that aim while the spread rows need 30 mismatch samples of the whole
-channel; `doc/ci_time.rst` has the CPU-minutes of each bench and the runs that measured them.
+channel, and it also misses the 60-minute target; `doc/ci_time.rst` has where the time goes, the CPU-minutes
+of each bench and the runs that measured them.
 
 
 ## Use
