@@ -105,9 +105,10 @@ core_reference_reset    ss_cold_1v7_low_rc   0.83 mV                   at most 0
 core_reference_reset    ff_hot_1v7           2.10 mV                   at most 0.33 mV
 ======================= ==================== ========================= ===============
 
-The slope ratios are 41.5 to 42.0 and the held range at most 0.543 V. The four misses stand in
-signoff/pending. The block tables below are still those of commit 4b6069d, and results/crossings.md was not
-made again.
+Over all four crossings the comparator's error is 3.99 to 4.90 mV (4.90 mV at ff_hot_1v9_high_rc), the
+slope ratios are 41.5 to 42.0 and the held range at most 0.543 V. The four misses stand in signoff/pending.
+``make crossings`` was run again on this design and its output is in results/crossings.md. The block tables
+below are still those of commit 4b6069d.
 
 Bias
 ~~~~
