@@ -119,7 +119,8 @@ is to fix this is still open in `signoff/pending` (photon_after_stop).
 ## Status
 
 The whole channel converts on transistors with the drawn and extracted ramp core, every transistor row of the
-specification is met at tt, ss_cold and ff_hot and over 30 mismatch samples, and the control logic goes
+specification is met at tt, ss_cold and ff_hot and over 30 mismatch samples (the stretch noise row, which
+gates nothing, reads 20.6 ps at ss_cold against 20), and the control logic goes
 through the stock OpenROAD flow with no violation and positive slack. Still open, each in `signoff/pending`
 with its figure: the real-number model with its code-density and agreement benches, the logic's bench around
 the model, the routed logic's gate-level run, the datasheet, the comparator's error at the decision (design
