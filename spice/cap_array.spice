@@ -28,6 +28,6 @@ xcd4 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 * ratio trim
 * CREF must carry four times the load that the switch, the reset switch and the wiring put on C1 and C2. The
 * comparator's followers load VREF with four units and each held node with one, so they need no trim.
-* Sized on the extracted core with the comparator as its load (core_ramps at typical).
+* Sized from the whole channel at typical on the extracted core: where the reference crosses the held levels.
 xctrim CREF VSSA sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84 $ 72 fF
 .ends cap_array
