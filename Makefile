@@ -55,21 +55,37 @@ test: pytest rtl-test signoff
 pytest: build/.python-ready
 	$(PYTHON) -m pytest -q tests
 
+# The channel configuration keeps every core busy for most of an hour and leaves them idle while its faults
+# run, so the smaller configurations run beside it on one job each, their logs printed after it.
+LONG_CONFIG := signoff/pestac.toml
+SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+
 signoff: rtl core build/.python-ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs && rm -f build/logs/side-failed
+	@status=0; \
+	( for config in $(SIDE_CONFIGS); do \
+	    $(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || echo $$config >> build/logs/side-failed; \
+	done ) & side=$$!; \
+	$(SIGNOFF) run $(LONG_CONFIG) -j $(JOBS) || status=1; \
+	wait $$side || status=1; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	if [ -f build/logs/side-failed ]; then echo "failed: $$(cat build/logs/side-failed)"; status=1; fi; \
+	exit $$status
 
 # Conversion control through the stock OpenROAD flow, with its figures
 flow:
 	$(PYTHON) flow/run_flow.py build/flow/make
 	$(PYTHON) -m pestac.flow_report build/flow/make
 
-# Steps not built yet: each fails, and its rows stand in signoff/pending.
-model datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# Datasheet plots from fresh runs. A row that misses still leaves its logs, so the plots are drawn from what
+# the benches printed, and the generator fails on any log that is missing or unreadable.
+datasheet: rtl core build/.python-ready
+	-$(SIGNOFF) sim signoff/pestac.toml linearity noise code_density --corner tt$(,)ss_cold$(,)ff_hot --samples 0 -j $(JOBS) --out build/sim/datasheet
+	-$(SIGNOFF) sim signoff/pestac.toml model --corner tt -j $(JOBS) --out build/sim/datasheet-model
+	$(PYTHON) doc/datasheet.py --run build/sim/datasheet build/sim/datasheet-model
+	$(LAYOUT_PYTHON) doc/plot_layout.py
 
 clean:
 	rm -rf build
