@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RESULTS := results
 
-.PHONY: typ corners mc test pytest signoff core model flow datasheet clean
+.PHONY: typ corners mc test pytest signoff core model model-agreement flow datasheet clean
 
 # Sweep record
 # A sweep's printed lines and signoff's table go to $(RESULTS)/NAME.md whether it passes or fails, and make
@@ -67,8 +67,17 @@ flow:
 	$(PYTHON) flow/run_flow.py build/flow/make
 	$(PYTHON) -m pestac.flow_report build/flow/make
 
+# Real-number model: fit at typical and its code-density test. The fitted parameters are left in
+# build/sim/model/spec/code_density/tt/model_parameters.txt.
+model: core build/.python-ready
+	$(call record,model,build/sim/model,$(SIGNOFF) sim signoff/pestac.toml code_density --corner tt -j 1 --out build/sim/model)
+
+# The model against the whole channel at the seven delays, about 35 CPU-minutes
+model-agreement: rtl core build/.python-ready
+	$(call record,model-agreement,build/sim/model-agreement,$(SIGNOFF) sim signoff/pestac.toml model --corner tt -j 1 --out build/sim/model-agreement)
+
 # Steps not built yet: each fails, and its rows stand in signoff/pending.
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,376 @@
+"""Parameters of the real-number model from block runs of the channel at one corner.
+
+Each stage gets one run of the analog channel (ramp core, gate drivers, clock buffer and comparator) with its logic
+inputs driven as the conversion control drives them. The stage is released from reset and charged for three
+times, and each level is converted on the reference ramp. The run gives the stage's line, the comparator's
+threshold at each level and its decision delay, and the reference ramp of its last, full conversion. A hold run of
+both stages gives their droop.
+"""
+
+import argparse
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from pestac import decks
+from pestac.measure import MeasurementError, crossings, read_wrdata, column
+
+CLK_NS = 6.25
+# 50 % points of the CLK source of the channel benches: edge k at FIRST_EDGE_NS + k * CLK_NS
+FIRST_EDGE_NS = 1.05
+# The logic's outputs reach half swing about 52 ps after CLK in the channel benches (1 ps in d_cosim, 1 ps in the
+# input bridge, half of the 100 ps output edge).
+LOGIC_DELAY_NS = 0.002
+LOGIC_EDGE_NS = 0.1
+LSB_NS = 20.0 / 128
+# Charge times of the three levels: low, middle and high codes, the last inside the range at -8 % of full scale.
+WIDTHS_NS = (1.25, 9.5, 17.5)
+# The held node goes on rising for about 100 ns after CHARGE falls, by 4 mV at code 8 and 28 mV at code 112 at tt,
+# as the comparator's follower catches up and its gate-source capacitance returns its charge, and it creeps by a
+# few tenths of a mV for a microsecond more. Each level is therefore held 200 ns and read just before the
+# conversion frame unparks the pair, and the droop comes from a hold run of its own, fitted from 1 us on.
+HOLD_EDGES = 32
+DROOP_FROM_NS = 1000.0
+DROOP_TO_NS = 3000.0
+# The preamplifier outputs are read just ahead of each strobe.
+PREAMP_LEAD_NS = 0.03
+RAMP_EDGES = 130
+TABLE_STEPS_PER_EDGE = 4
+PREAMP = ("xchan.xcomparator.drain_held", "xchan.xcomparator.drain_ref")
+BLOCK_FILE = "spice/pestac_channel.spice"
+
+
+def edge_ns(k):
+    return FIRST_EDGE_NS + k * CLK_NS
+
+
+@dataclasses.dataclass
+class Round:
+    """One level of a stage run, by absolute CLK edge numbers and times in ns."""
+    width_ns: float
+    release_edge: int
+    charge_start_ns: float
+    frame_edge: int
+    end_edge: int
+
+    @property
+    def charge_end_ns(self):
+        return self.charge_start_ns + self.width_ns
+
+    @property
+    def unpark_ns(self):
+        return edge_ns(self.frame_edge + 4)
+
+    @property
+    def ramp_ns(self):
+        return edge_ns(self.frame_edge + 7)
+
+
+def plan(widths_ns=WIDTHS_NS):
+    """The rounds of one stage run. Each conversion ends 14 edges after its code could be at 10 % of gain error."""
+    rounds, edge = [], 8
+    for index, width in enumerate(widths_ns):
+        last = index == len(widths_ns) - 1
+        frame = edge + 5 + HOLD_EDGES
+        span = 138 if last else min(138, 7 + math.ceil(1.1 * width / LSB_NS) + 14)
+        rounds.append(Round(width, edge, edge_ns(edge + 4) + 1.7, frame, frame + span))
+        edge = frame + span + 4
+    return rounds
+
+
+# Deck
+
+def pwl(name, high, changes=()):
+    """A logic output through the 2 kOhm of a cell's output, starting high or low and switching at each time given."""
+    if not changes:
+        return [f"v{name} {name} 0 {{vdd}}" if high else f"v{name} {name} 0 0"]
+    points = ["0 {vdd}" if high else "0 0"]
+    for when in changes:
+        start = when - LOGIC_EDGE_NS / 2
+        points += [f"{start:.4f}n {{vdd}}" if high else f"{start:.4f}n 0", f"{start + LOGIC_EDGE_NS:.4f}n 0" if high else f"{start + LOGIC_EDGE_NS:.4f}n {{vdd}}"]
+        high = not high
+    lines, line = [], f"v{name} {name}_source 0 pwl("
+    for point in points:
+        if len(line) + len(point) > 100:
+            lines.append(line)
+            line = "+"
+        line += point if line.endswith("(") else " " + point
+    return lines + [line + ")", f"r{name} {name}_source {name} 2k"]
+
+
+def logic_edge(k):
+    return edge_ns(k) + LOGIC_DELAY_NS + LOGIC_EDGE_NS / 2
+
+
+def stimulus(stage, rounds):
+    """Logic outputs for a stage run. The other stage stays parked and in reset."""
+    charge, reset, park, charge_ref, reset_ref = [], [], [], [], []
+    for one in rounds:
+        charge += [one.charge_start_ns, one.charge_end_ns]
+        reset += [logic_edge(one.release_edge), logic_edge(one.end_edge)]
+        park += [logic_edge(one.frame_edge + 4), logic_edge(one.end_edge)]
+        charge_ref += [logic_edge(one.frame_edge + 7), logic_edge(min(one.end_edge - 1, one.frame_edge + 137))]
+        reset_ref += [logic_edge(one.frame_edge + 7), logic_edge(one.end_edge)]
+    other = 3 - stage
+    return (pwl(f"charge{stage}", False, charge) + pwl(f"charge{other}", False) + pwl(f"reset{stage}", True, reset) +
+            pwl(f"reset{other}", True) + pwl(f"park{stage}", True, park) + pwl(f"park{other}", True) +
+            pwl("charge_ref", False, charge_ref) + pwl("reset_ref", True, reset_ref))
+
+
+def stage_deck(stage, rounds, leave_out):
+    stop_ns = edge_ns(rounds[-1].end_edge + 2)
+    nodes = [f"v(xchan.vo{stage})", "v(xchan.vref)", "v(comp)", *(f"v({node})" for node in PREAMP)]
+    lines = [f"* Pestac model fit: stage {stage} levels, threshold and reference ramp", *decks.header_lines()]
+    lines += decks.inline(decks.ROOT / BLOCK_FILE, leave_out)
+    lines += [
+        "* supplies and reference current, as in the channel benches",
+        "vdda vdda_source 0 {vdd}", "rdda vdda_source vdda 1", "iiref iref 0 2.5u", "riref iref 0 20meg",
+        "* clock through 100 ohm",
+        "vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)", "rclk clk_source clk 100",
+        "* logic outputs",
+        *stimulus(stage, rounds),
+        "xchan vdda 0 iref clk charge1 charge2 charge_ref reset1 reset2 reset_ref park1 park2 comp pestac_channel",
+        "* pin and wire loads",
+        "cclk clk 0 10f", "ccomp comp 0 10f", "cpark1 park1 0 5f", "cpark2 park2 0 5f",
+        "* discharged capacitors at power-up",
+        ".ic v(xchan.vo1)=0 v(xchan.vo2)=0 v(xchan.vref)=0",
+        ".control", "set num_threads=1", "option klu", f"save {' '.join(nodes)}",
+        f"tran 0.5n {stop_ns:.3f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata stage{stage}.dat {' '.join(nodes)}",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hold_deck(leave_out):
+    """Both stages charged for the longest time and held 3 us, the pairs parked and CLK at rest."""
+    charge_start = edge_ns(12) + 1.7
+    charge_end = charge_start + WIDTHS_NS[-1]
+    nodes = ["v(xchan.vo1)", "v(xchan.vo2)"]
+    lines = ["* Pestac model fit: droop of both stages", *decks.header_lines()]
+    lines += decks.inline(decks.ROOT / BLOCK_FILE, leave_out)
+    lines += [
+        "* supplies and reference current, as in the channel benches",
+        "vdda vdda_source 0 {vdd}", "rdda vdda_source vdda 1", "iiref iref 0 2.5u", "riref iref 0 20meg",
+        "vclk clk_source 0 0", "rclk clk_source clk 100",
+        "* logic outputs",
+        *pwl("charge1", False, [charge_start, charge_end]), *pwl("charge2", False, [charge_start, charge_end]),
+        *pwl("reset1", True, [logic_edge(8)]), *pwl("reset2", True, [logic_edge(8)]),
+        *pwl("park1", True), *pwl("park2", True), *pwl("charge_ref", False), *pwl("reset_ref", True),
+        "xchan vdda 0 iref clk charge1 charge2 charge_ref reset1 reset2 reset_ref park1 park2 comp pestac_channel",
+        "cclk clk 0 10f", "ccomp comp 0 10f", "cpark1 park1 0 5f", "cpark2 park2 0 5f",
+        ".ic v(xchan.vo1)=0 v(xchan.vo2)=0 v(xchan.vref)=0",
+        ".control", "set num_threads=1", "option klu", f"save {' '.join(nodes)}",
+        # Nothing switches during the hold, so a longer largest step costs nothing in accuracy.
+        f"tran 0.5n {charge_end + DROOP_TO_NS + 10:.3f}n 0 2n", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata hold.dat {' '.join(nodes)}", ".endc", ".end", ""]
+    return "\n".join(lines), charge_end
+
+
+def droop(path, charge_end_ns):
+    """Droop of each stage in V/us, by least squares over the settled part of the hold."""
+    wave = read_wrdata(path)
+    time = column(wave, "time")
+    window = (time >= (charge_end_ns + DROOP_FROM_NS) * 1e-9) & (time <= (charge_end_ns + DROOP_TO_NS) * 1e-9)
+    if numpy.count_nonzero(window) < 10:
+        raise MeasurementError("too few points in the hold to fit a droop")
+    return {stage: float(numpy.polyfit(time[window] * 1e6, column(wave, f"xchan.vo{stage}")[window], 1)[0]) for stage in (1, 2)}
+
+
+# Measurements
+
+@dataclasses.dataclass
+class Level:
+    width_ns: float
+    held_v: float
+    held_ns: float
+    threshold_ns: float
+    ramp_ns: float
+    charge_end_ns: float
+    decision_ns: float
+    clamped: bool
+
+
+@dataclasses.dataclass
+class StageRun:
+    pedestal_v: float
+    levels: list
+    reference: numpy.ndarray
+
+
+def value(time, volts, when_ns):
+    when = when_ns * 1e-9
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"{when_ns:.2f} ns is outside the run")
+    return float(numpy.interp(when, time, volts))
+
+
+def threshold(time, comp, preamp, one, vdd):
+    """Time of the comparator's threshold within the conversion of one round, by CLK edges.
+
+    COMP rises after the strobe that decided high. Between that strobe and the one before it, the preamplifier
+    output crosses zero, and the threshold lies where a straight line through its two readings does. Where the
+    latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose.
+    """
+    counted = edge_ns(one.frame_edge + 8)
+    if value(time, comp, counted - 0.5) > vdd / 2:
+        raise MeasurementError(f"COMP is high before edge 8 of the conversion at {edge_ns(one.frame_edge):.1f} ns")
+    rises = crossings(time, comp, vdd / 2, "rise")
+    rises = rises[(rises > counted * 1e-9) & (rises < edge_ns(one.end_edge) * 1e-9)]
+    if not len(rises):
+        raise MeasurementError(f"no decision in the conversion at {edge_ns(one.frame_edge):.1f} ns")
+    decided = rises[0] * 1e9
+    high_edge = math.floor((decided - FIRST_EDGE_NS) / CLK_NS)
+    high, low = edge_ns(high_edge), edge_ns(high_edge - 1)
+    out_high = value(time, preamp, high - PREAMP_LEAD_NS)
+    out_low = value(time, preamp, low - PREAMP_LEAD_NS)
+    fraction = -out_low / (out_high - out_low) if out_high != out_low else 1.0
+    clamped = not 0.0 <= fraction <= 1.0
+    fraction = min(max(fraction, 0.0), 1.0)
+    return low + fraction * CLK_NS, decided - high, clamped
+
+
+def analyse(path, stage, rounds, vdd):
+    wave = read_wrdata(path)
+    time = column(wave, "time")
+    held = column(wave, f"xchan.vo{stage}")
+    vref = column(wave, "xchan.vref")
+    comp = column(wave, "comp")
+    preamp = column(wave, PREAMP[0]) - column(wave, PREAMP[1])
+
+    pedestals, levels = [], []
+    for one in rounds:
+        pedestals.append(value(time, held, edge_ns(one.release_edge + 3)))
+        when, delay, clamped = threshold(time, comp, preamp, one, vdd)
+        levels.append(Level(one.width_ns, value(time, held, one.unpark_ns - 1.0), one.unpark_ns - 1.0, when, one.ramp_ns,
+                            one.charge_end_ns, delay, clamped))
+
+    last = rounds[-1]
+    steps = numpy.arange(RAMP_EDGES * TABLE_STEPS_PER_EDGE + 1) * CLK_NS / TABLE_STEPS_PER_EDGE
+    reference = numpy.array([value(time, vref, last.ramp_ns + step) for step in steps])
+    return StageRun(float(numpy.mean(pedestals)), levels, reference)
+
+
+def stage_line(widths_ns, held_v, pedestal_v):
+    """Slope S (V/ns) and delay t_d (ns) of V = Vos + S (t - t_d), by least squares through the held levels."""
+    widths_ns = numpy.asarray(widths_ns, dtype=float)
+    held_v = numpy.asarray(held_v, dtype=float)
+    if widths_ns.shape != held_v.shape or len(widths_ns) < 2 or numpy.ptp(widths_ns) <= 0:
+        raise MeasurementError("a stage line needs two or more charge times, each with its held voltage")
+    slope, intercept = numpy.polyfit(widths_ns, held_v, 1)
+    if not slope > 0:
+        raise MeasurementError(f"the held voltage falls with charge time (slope {slope:.4g} V/ns)")
+    return float(slope), float((pedestal_v - intercept) / slope)
+
+
+def reference_at(reference, t_ns):
+    steps = numpy.arange(len(reference)) * CLK_NS / TABLE_STEPS_PER_EDGE
+    if not 0 <= t_ns <= steps[-1]:
+        raise MeasurementError(f"{t_ns:.2f} ns is outside the reference table")
+    return float(numpy.interp(t_ns, steps, reference))
+
+
+def fitted_lsb_ns(reference, slope_v_per_ns):
+    """Mean width of the inner codes 1 to 126: code k begins where the stage passes VREF at strobe k, (k + 1) CLK after the ramp starts."""
+    rise = reference_at(reference, 127 * CLK_NS) - reference_at(reference, 1 * CLK_NS)
+    if not rise > 0 or not slope_v_per_ns > 0:
+        raise MeasurementError("the reference does not rise over the codes")
+    return rise / 126 / slope_v_per_ns
+
+
+@dataclasses.dataclass
+class Parameters:
+    pedestal: dict
+    slope: dict
+    delay: dict
+    droop: dict
+    offsets: dict
+    decision_ns: float
+    reference: numpy.ndarray
+
+    def lsb_ns(self, stage):
+        return fitted_lsb_ns(self.reference, self.slope[stage])
+
+    def text(self, corner):
+        lines = [f"# Pestac model parameters at {corner}: V, ns, V/ns and V/us"]
+        for stage in (1, 2):
+            lines += [f"pedestal {stage} {self.pedestal[stage]:.9g}", f"slope {stage} {self.slope[stage]:.9g}",
+                      f"delay {stage} {self.delay[stage]:.9g}", f"droop {stage} {self.droop[stage]:.9g}"]
+            lines += [f"offset {stage} {level:.9g} {offset:.9g}" for level, offset in self.offsets[stage]]
+        lines.append(f"decision_delay {self.decision_ns:.9g}")
+        steps = numpy.arange(len(self.reference)) * CLK_NS / TABLE_STEPS_PER_EDGE
+        lines += [f"reference {step:.6f} {volts:.9g}" for step, volts in zip(steps, self.reference)]
+        return "\n".join(lines) + "\n"
+
+
+def combine(runs, droops):
+    """Parameters from the two stage runs and the hold run. The reference table is the mean of the stage runs' tables,
+    and each threshold is taken against it."""
+    reference = (runs[1].reference + runs[2].reference) / 2
+    parameters = Parameters({}, {}, {}, {}, {}, 0.0, reference)
+    for stage, run in runs.items():
+        # each level taken back to the end of its charge
+        ends = [one.held_v - droops[stage] * (one.held_ns - one.charge_end_ns) * 1e-3 for one in run.levels]
+        slope, delay = stage_line([one.width_ns for one in run.levels], ends, run.pedestal_v)
+        parameters.pedestal[stage], parameters.slope[stage], parameters.delay[stage] = run.pedestal_v, slope, delay
+        parameters.droop[stage] = droops[stage]
+        offsets = []
+        for one in run.levels:
+            line = run.pedestal_v + slope * (one.width_ns - delay)
+            held = line + droops[stage] * (one.threshold_ns - one.charge_end_ns) * 1e-3
+            offsets.append((line, reference_at(reference, one.threshold_ns - one.ramp_ns) - held))
+        parameters.offsets[stage] = sorted(offsets)
+        parameters.decision_ns = max(parameters.decision_ns, *(one.decision_ns for one in run.levels))
+    return parameters
+
+
+def fit(folder, vdd):
+    """Run the two stage runs and the hold run, one after another on one thread, and fit the parameters."""
+    folder = Path(folder)
+    leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
+    rounds = plan()
+    for stage in (1, 2):
+        decks.run(folder, f"fit_stage{stage}", stage_deck(stage, rounds, leave_out))
+    text, charge_end = hold_deck(leave_out)
+    decks.run(folder, "fit_hold", text)
+    droops = droop(folder / "hold.dat", charge_end)
+    runs = {stage: analyse(folder / f"stage{stage}.dat", stage, rounds, vdd) for stage in (1, 2)}
+    for stage, run in runs.items():
+        for one in run.levels:
+            if one.clamped:
+                print(f"note: stage {stage} at {one.width_ns} ns: the latch decided on another strobe than the preamplifier")
+    return combine(runs, droops)
+
+
+def report(parameters):
+    """Printed figures of a fit, for the bench logs."""
+    for stage in (1, 2):
+        print(f"fit_pedestal_stage{stage}_mv = {parameters.pedestal[stage] * 1e3:.4g}")
+        print(f"fit_slope_stage{stage}_uv_per_ps = {parameters.slope[stage] * 1e3:.5g}")
+        print(f"fit_delay_stage{stage}_ps = {parameters.delay[stage] * 1e3:.4g}")
+        print(f"fit_droop_stage{stage}_mv_per_us = {parameters.droop[stage] * 1e3:.4g}")
+        for index, (level, offset) in enumerate(parameters.offsets[stage]):
+            print(f"fit_offset_stage{stage}_level{index}_mv = {offset * 1e3:.4g}")
+        print(f"fit_lsb_stage{stage}_ps = {parameters.lsb_ns(stage) * 1e3:.5g}")
+    print(f"fit_decision_delay_ns = {parameters.decision_ns:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters", help="parameter file to write")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    parameters = fit(folder, float(os.environ["SIGNOFF_VDD"]))
+    Path(args.parameters).write_text(parameters.text(os.environ.get("SIGNOFF_CORNER", "?")))
+    report(parameters)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasurementError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
