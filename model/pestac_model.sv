@@ -4,7 +4,7 @@
 // reference follows a table of V against the time since CHARGE_REF rose, and
 // the comparator decides VREF > V + Voff(V) at each CLK edge while a pair is
 // unparked. Every figure comes from a parameter file that pestac/fit.py writes
-// from block runs at one corner; times there are in ns and voltages in V.
+// from block runs at one corner, with times in ns and voltages in V.
 `timescale 1ps/1ps
 
 module pestac_model #(
@@ -118,6 +118,10 @@ module pestac_model #(
       $fatal(1, "pestac_model: decision_delay missing or outside 0 to 6 ns in %s", path);
     if (points < 2 || levels[1] < 1 || levels[2] < 1)
       $fatal(1, "pestac_model: %s needs a reference table and an offset for each stage", path);
+    for (int k = 1; k <= 2; k++)
+      for (int i = 1; i < levels[k]; i++)
+        if (offset_level[(k - 1) * MAX_LEVELS + i] <= offset_level[(k - 1) * MAX_LEVELS + i - 1])
+          $fatal(1, "pestac_model: offset levels of stage %0d must rise in %s", k, path);
     // The table is read by index at every strobe, so its times must be evenly spaced.
     reference_step = (reference_time[points - 1] - reference_time[0]) / (points - 1);
     if (reference_step <= 0.0)

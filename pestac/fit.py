@@ -272,12 +272,38 @@ def reference_at(reference, t_ns):
     return float(numpy.interp(t_ns, steps, reference))
 
 
-def fitted_lsb_ns(reference, slope_v_per_ns):
-    """Mean width of the inner codes 1 to 126: code k begins where the stage passes VREF at strobe k, (k + 1) CLK after the ramp starts."""
-    rise = reference_at(reference, 127 * CLK_NS) - reference_at(reference, 1 * CLK_NS)
-    if not rise > 0 or not slope_v_per_ns > 0:
+def offset_at(offsets, volts):
+    """Voff at a held voltage, straight between the fitted levels and flat beyond them, as the model takes it."""
+    levels = [level for level, _ in offsets]
+    return float(numpy.interp(volts, levels, [offset for _, offset in offsets]))
+
+
+def crossing_ns(level_v, pedestal, slope, delay, offsets):
+    """Charge time whose held voltage V meets V + Voff(V) = level_v. V + Voff(V) must rise with V."""
+    low, high = -10.0, 40.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        volts = pedestal + slope * (middle - delay)
+        if volts + offset_at(offsets, volts) < level_v:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fitted_lsb_ns(reference, pedestal, slope, delay, offsets):
+    """Mean width of the inner codes 1 to 126 of the model, droop aside.
+
+    Code k ends where the held voltage plus the comparator's offset meets VREF at strobe k, (k + 1) CLK periods
+    after the ramp starts.
+    """
+    if not slope > 0:
+        raise MeasurementError("the stage slope must be positive")
+    first = reference_at(reference, 1 * CLK_NS)
+    last = reference_at(reference, 127 * CLK_NS)
+    if not last > first:
         raise MeasurementError("the reference does not rise over the codes")
-    return rise / 126 / slope_v_per_ns
+    return (crossing_ns(last, pedestal, slope, delay, offsets) - crossing_ns(first, pedestal, slope, delay, offsets)) / 126
 
 
 @dataclasses.dataclass
@@ -291,7 +317,7 @@ class Parameters:
     reference: numpy.ndarray
 
     def lsb_ns(self, stage):
-        return fitted_lsb_ns(self.reference, self.slope[stage])
+        return fitted_lsb_ns(self.reference, self.pedestal[stage], self.slope[stage], self.delay[stage], self.offsets[stage])
 
     def text(self, corner):
         lines = [f"# Pestac model parameters at {corner}: V, ns, V/ns and V/us"]

@@ -154,7 +154,17 @@ def test_stage_line_garbled_fails(widths, held):
 def test_fitted_lsb_of_a_straight_ramp():
     # 0.5 mV/ns on the reference and 20 mV/ns on the stage: 3.125 mV a count, 156.25 ps a code.
     steps = numpy.arange(fit.RAMP_EDGES * fit.TABLE_STEPS_PER_EDGE + 1) * fit.CLK_NS / fit.TABLE_STEPS_PER_EDGE
-    assert fit.fitted_lsb_ns(0.002 + 0.0005 * steps, 0.020) == pytest.approx(0.15625)
-    assert fit.fitted_lsb_ns(0.002 + 0.0005 * steps, 0.040) == pytest.approx(0.078125)
+    flat = [(0.0, 0.001), (0.4, 0.001)]
+    assert fit.fitted_lsb_ns(0.002 + 0.0005 * steps, -0.004, 0.020, 0.05, flat) == pytest.approx(0.15625, rel=1e-6)
+    assert fit.fitted_lsb_ns(0.002 + 0.0005 * steps, -0.004, 0.040, 0.05, flat) == pytest.approx(0.078125, rel=1e-6)
     with pytest.raises(MeasurementError):
-        fit.fitted_lsb_ns(0.1 - 0.0005 * steps, 0.020)
+        fit.fitted_lsb_ns(0.1 - 0.0005 * steps, -0.004, 0.020, 0.05, flat)
+
+
+def test_fitted_lsb_counts_the_offset_slope():
+    # Voff rising by 4.5 mV over 0.45 V makes the stage 1 % steeper at the comparator, so codes are 1 % narrower.
+    steps = numpy.arange(fit.RAMP_EDGES * fit.TABLE_STEPS_PER_EDGE + 1) * fit.CLK_NS / fit.TABLE_STEPS_PER_EDGE
+    rising = [(0.0, 0.0), (0.45, 0.0045)]
+    assert fit.fitted_lsb_ns(0.0005 * steps, 0.0, 0.020, 0.0, rising) == pytest.approx(0.15625 / 1.01, rel=1e-6)
+    assert fit.offset_at(rising, 0.225) == pytest.approx(0.00225)
+    assert fit.offset_at(rising, 0.5) == pytest.approx(0.0045)

@@ -167,7 +167,9 @@ with the packages in `requirements.txt`.
 | `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
 | `make crossings` | the block benches at the four crossings of `signoff/crossings.toml` |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/make`, then its three figures |
-| `make model`, `make datasheet` | not built yet; each fails and says so |
+| `make model` | fits the real-number model at typical and runs its code-density test (doc/model.rst) |
+| `make model-agreement` | the model against the whole channel at the seven delays of each stage, at typical |
+| `make datasheet` | not built yet; fails and says so |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -180,11 +182,12 @@ with the packages in `requirements.txt`.
 | `rtl/` | the conversion control, synthesisable SystemVerilog |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for the conversion control, its run script and the check of the kept cells |
 | `bench_rtl/` | the d_cosim wrapper with the bench Gray counter |
+| `model/` | the real-number model of the analog channel and its Icarus bench |
 | `benches/` | ngspice decks: channel, linearity, power, block benches, the SPAD model and the photon generator |
-| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error), the noise estimate, and the reader of the flow's reports |
+| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error), the noise estimate, the model's fit and benches, and the reader of the flow's reports |
 | `tests/` | pytest tests, the RTL testbench, and the planted faults |
 | `signoff/` | the locked limits, the configurations (channel, drawn ramp core, crossings), and the pending list |
-| `doc/` | error budget, design review, design notes, CI time, and the scripts that draw the two plots |
+| `doc/` | error budget, design review, design notes, the model, CI time, and the scripts that draw the two plots |
 
 ## Ports
 
