@@ -1,11 +1,4 @@
-"""Parameters of the real-number model from block runs of the channel at one corner.
-
-Each stage gets one run of the analog channel (ramp core, gate drivers, clock buffer and comparator) with its logic
-inputs driven as the conversion control drives them. The stage is released from reset and charged for three
-times, and each level is converted on the reference ramp. The run gives the stage's line, the comparator's
-threshold at each level and its decision delay, and the reference ramp of its last, full conversion. A hold run of
-both stages gives their droop.
-"""
+"""Parameters of the real-number model, fitted from block runs of the channel at one corner."""
 
 import argparse
 import dataclasses

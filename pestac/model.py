@@ -107,18 +107,24 @@ def simulate(folder, program, parameters, runs):
         with open(log, "w") as handle:
             started.append((subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT), log, events))
     results = []
-    for process, log, events in started:
-        process.wait()
-        text = Path(log).read_text()
-        if process.returncode != 0 or "FATAL" in text or "ERROR" in text:
-            raise MeasurementError(f"the model bench failed: {text.strip()[-300:]}")
-        found = read_conversions(text)
-        if len(found) != len(events):
-            raise MeasurementError(f"the model converted {len(found)} of {len(events)} photons")
-        for one, when in zip(found, events):
-            if abs(one.event_ns - when) > 0.002 or not one.hit:
-                raise MeasurementError(f"the photon at {when:.3f} ns was not converted with its HIT")
-        results.append(found)
+    try:
+        for process, log, events in started:
+            process.wait()
+            text = Path(log).read_text()
+            if process.returncode != 0 or "FATAL" in text or "ERROR" in text:
+                raise MeasurementError(f"the model bench failed: {text.strip()[-300:]}")
+            found = read_conversions(text)
+            if len(found) != len(events):
+                raise MeasurementError(f"the model converted {len(found)} of {len(events)} photons")
+            for one, when in zip(found, events):
+                if abs(one.event_ns - when) > 0.002 or not one.hit:
+                    raise MeasurementError(f"the photon at {when:.3f} ns was not converted with its HIT")
+            results.append(found)
+    finally:
+        for process, _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     return results
 
 
@@ -271,10 +277,10 @@ def main(argv=None):
     if args.bench == "code_density":
         codes = code_density(folder, parameters_path, parameters)
         for stage, values in codes.items():
-            worst = dnl(values, len(values) / CODES)
-            print(f"dnl_stage{stage}_code0 = {worst[0]:.4f}")
-            print(f"dnl_stage{stage}_code127 = {worst[-1]:.4f}")
-            print(f"dnl_stage{stage}_inner_lsb = {numpy.max(numpy.abs(worst[1:-1])):.4f}")
+            each = dnl(values, len(values) / CODES)
+            print(f"dnl_stage{stage}_code0 = {each[0]:.4f}")
+            print(f"dnl_stage{stage}_code127 = {each[-1]:.4f}")
+            print(f"dnl_stage{stage}_inner_lsb = {numpy.max(numpy.abs(each[1:-1])):.4f}")
         print(f"hits_per_code = {min(len(values) for values in codes.values()) / CODES:.0f}")
         print(f"dnl_lsb = {dnl_lsb(codes):.4f}")
     else:
