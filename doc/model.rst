@@ -58,10 +58,10 @@ bench           corners       what it does
 =============== ============= =================================================================================
 code_density    every corner  the fit, then 256 photons a code on each stage, delays uniform from 0 to 128 of
                               that stage's fitted LSB, STOP every 25 ns, 160-edge frames, seed 20261220. Prints
-                              ``dnl_lsb``, the largest |DNL| of both stages over all 128 codes
+                              ``dnl_lsb``, the largest absolute DNL of both stages over all 128 codes
 model           tt            the fit, the linearity bench's run of the whole channel with the extracted core,
                               then the model on the same EVENT times. Prints ``agreement_lsb``, the largest
-                              |model code − channel code| over the seven delays of each stage
+                              absolute difference of model and channel codes over the seven delays of each stage
 =============== ============= =================================================================================
 
 The fitted LSB of a stage is the mean width of its inner codes 1 to 126 in the model, counting the change of
@@ -72,3 +72,34 @@ spread as in operation. The test runs on two Icarus processes, each on its own h
 
 ``make model`` runs the code-density bench at tt and leaves the fitted parameters in
 ``build/sim/model/spec/code_density/tt/model_parameters.txt``. ``make model-agreement`` runs the model bench.
+
+Results
+-------
+
+The figures below are the model's, fitted on the extracted ramp core with the comparator, gate drivers and clock
+buffer as schematics. Each code-density figure is from one run of
+``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1`` (out folders ``build/sim/h4-cd``,
+``build/sim/h4-cd-ss_cold`` and ``build/sim/h4-cd-ff_hot``), on the code of commit 172ed26.
+
+========================== ======== ======== ========
+figure                     tt       ss_cold  ff_hot
+========================== ======== ======== ========
+dnl_lsb (limit 0.8)        0.145    0.086    0.117
+DNL of code 0, stage 1     +0.145   +0.012   +0.023
+DNL of code 127, stage 1   −0.137   −0.008   −0.020
+largest inner DNL          0.102    0.086    0.117
+fitted LSB, stage 1 (ps)   157.71   156.82   159.28
+slope, stage 1 (uV/ps)     21.00    18.68    23.63
+pedestal, stage 1 (mV)     −4.60    −3.67    −5.75
+t_d, stage 1 (ps)          −4.1     −21.7    −18.6
+Voff at code 8 (mV)        −0.63    −0.54    −0.58
+Voff at code 60 (mV)       +1.16    +0.58    +2.13
+Voff at code 112 (mV)      +1.51    +1.14    +2.48
+droop, stage 1 (mV/us)     +0.016   +0.017   +0.029
+decision delay (ns)        2.01     2.63     1.80
+CPU-minutes                11.0     10.1     11.6
+========================== ======== ======== ========
+
+The largest inner DNL is code 1 at every corner (−0.10 at tt): VREF climbs 3.0 mV from strobe 8 to strobe 9
+against 3.3 mV a count later in the ramp, as the reference and its followers start. Stage 2 reads within 0.02
+of stage 1 everywhere. About 4.5 minutes of each run is the fit and the rest the 65,536 conversions in Icarus.
