@@ -248,10 +248,27 @@ def channel_deck(folder, leave_out):
     return "\n".join(["* Pestac model bench: the linearity run of the channel", *decks.header_lines(), text, ".end", ""])
 
 
-def agreement(folder, parameters_path, vdd, minutes):
+def fitted(folder, vdd):
+    """Fit at this corner and write the parameter file that the model reads."""
+    parameters = fit.fit(folder, vdd)
+    path = Path(folder) / "model_parameters.txt"
+    path.write_text(parameters.text(os.environ.get("SIGNOFF_CORNER", "?")))
+    fit.report(parameters)
+    return parameters, path
+
+
+def agreement(folder, vdd, minutes):
+    """The channel runs beside the fit, which takes one thread at a time, so the bench needs two."""
     folder = Path(folder)
     leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
-    decks.run(folder, "channel", channel_deck(folder, leave_out), minutes)
+    channel = decks.start(folder, "channel", channel_deck(folder, leave_out))
+    try:
+        _, parameters_path = fitted(folder, vdd)
+        decks.finish(channel, minutes)
+    finally:
+        if channel[2].poll() is None:
+            channel[2].kill()
+            channel[2].wait()
     found = measure.conversions(measure.read_wrdata(folder / "linearity.dat"), vdd)
     picked = [measure.nearest(found, stage, delay, tolerance_ns=0.5) for stage in (1, 2) for delay in measure.LINEARITY_DELAYS_NS]
     program = build(folder)
@@ -266,15 +283,12 @@ def agreement(folder, parameters_path, vdd, minutes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["code_density", "agreement"])
-    parser.add_argument("--channel-minutes", type=float, default=50, help="time limit of the channel run")
+    parser.add_argument("--channel-minutes", type=float, default=100, help="time limit of the channel run")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    parameters = fit.fit(folder, vdd)
-    parameters_path = folder / "model_parameters.txt"
-    parameters_path.write_text(parameters.text(os.environ.get("SIGNOFF_CORNER", "?")))
-    fit.report(parameters)
     if args.bench == "code_density":
+        parameters, parameters_path = fitted(folder, vdd)
         codes = code_density(folder, parameters_path, parameters)
         for stage, values in codes.items():
             each = dnl(values, len(values) / CODES)
@@ -284,7 +298,7 @@ def main(argv=None):
         print(f"hits_per_code = {min(len(values) for values in codes.values()) / CODES:.0f}")
         print(f"dnl_lsb = {dnl_lsb(codes):.4f}")
     else:
-        print(f"agreement_lsb = {agreement(folder, parameters_path, vdd, args.channel_minutes):d}")
+        print(f"agreement_lsb = {agreement(folder, vdd, args.channel_minutes):d}")
     return 0
 
 
