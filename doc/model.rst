@@ -59,9 +59,10 @@ bench           corners       what it does
 code_density    every corner  the fit, then 256 photons a code on each stage, delays uniform from 0 to 128 of
                               that stage's fitted LSB, STOP every 25 ns, 160-edge frames, seed 20261220. Prints
                               ``dnl_lsb``, the largest absolute DNL of both stages over all 128 codes
-model           tt            the fit, the linearity bench's run of the whole channel with the extracted core,
-                              then the model on the same EVENT times. Prints ``agreement_lsb``, the largest
-                              absolute difference of model and channel codes over the seven delays of each stage
+model           tt            the linearity bench's run of the whole channel with the extracted core, with the
+                              fit beside it, then the model on the channel's EVENT times. Prints
+                              ``agreement_lsb``, the largest absolute difference of model and channel codes
+                              over the seven delays of each stage
 =============== ============= =================================================================================
 
 The fitted LSB of a stage is the mean width of its inner codes 1 to 126 in the model, counting the change of
