@@ -46,7 +46,8 @@ runs.
 | spread_2ns and spread_18ns of each stage: sigma over 30 mismatch samples | ≤ 1.5 LSB at tt | not run | not known yet | | | see below |
 | power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 125.3 | not known yet | | | see below |
 | core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.27 | 19.98 | not known yet | not known yet | met at tt |
-| dnl, model_agreement | model rows | | | | | not built yet |
+| dnl: largest \|DNL\| of the model's code-density test, fitted at each corner | ≤ 0.8 LSB | | 0.145 (model) | 0.086 (model) | 0.117 (model) | met, see below |
+| model_agreement: largest \|model code − channel code\| at seven delays, both stages | ≤ 1 LSB at tt | | running | | | see below |
 | logic_bench, logic_reset | logic rows | | | | | not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | | met, see Logic flow |
 
@@ -65,6 +66,11 @@ from `signoff sim signoff/ramp_core.toml core_ramps --schematic` (19.27, 19.21 a
 ff_hot). The extracted core carries about 29 fF of wiring on each held node against the few fF that the
 schematic estimated, which lowers the stage slope from 24.1 to 21.8 uV/ps at tt. The 62 fF ratio trim was sized
 on the extracted core, so the schematic now reads about 3 % steep.
+
+The dnl figures are the model's, fitted on the extracted core with the comparator, gate drivers and clock buffer
+as schematics, each from one run of `signoff sim signoff/pestac.toml code_density --corner CORNER -j 1` on the
+code of commit 172ed26, 10 to 12 CPU-minutes each. Their figures and the fitted parameters are in
+`doc/model.rst`.
 
 At 2 and 18 ns the extracted channel reads 12 and 113 (stage 1) and 12 and 114 (stage 2) at tt, against
 floor(delay/LSB) of 12 and 115. At ff_hot stage 2 reads 12 at 2 ns against 13, one LSB under the ±0.5 LSB that
@@ -132,9 +138,10 @@ is to fix this is still open in `signoff/pending` (photon_after_stop).
 ## Status
 
 The whole channel converts on transistors with the drawn and extracted ramp core, and the control logic goes
-through the stock OpenROAD flow with no violation and positive slack. Not built yet: the real-number model with
-its code-density and agreement benches, the logic's bench around the model, and the routed logic's gate-level
-run. Each of these, each figure not met yet and the comparator's open review
+through the stock OpenROAD flow with no violation and positive slack. The real-number model is fitted at each
+corner from the channel's blocks and has its code-density and agreement benches (`doc/model.rst`). Not built
+yet: the planted fault that must move the model's DNL, the logic's bench around the model, and the routed
+logic's gate-level run. Each of these, each figure not met yet and the comparator's open review
 findings stand in `signoff/pending` with their reasons. The design's history is in `doc/design_notes.rst`, the
 error budget with the measured spread in `doc/error_budget.rst`, the reviews with the test that covers each
 finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's time in `doc/ci_time.rst`.
