@@ -104,3 +104,22 @@ CPU-minutes                11.0     10.1     11.6
 The largest inner DNL is code 1 at every corner (−0.10 at tt): VREF climbs 3.0 mV from strobe 8 to strobe 9
 against 3.3 mV a count later in the ramp, as the reference and its followers start. Stage 2 reads within 0.02
 of stage 1 everywhere. About 4.5 minutes of each run is the fit and the rest the 65,536 conversions in Icarus.
+
+The agreement figure is from one run of ``signoff sim signoff/pestac.toml model --corner tt -j 1`` (out folder
+``build/sim/h4-model2``) on the code of commit 2242837, 50.4 CPU-minutes and 48 minutes of wall time. The
+channel is the linearity bench's run with the extracted core, and the delays are those measured at its pins.
+agreement_lsb is 1 against the limit of 1, so the row is met with no margin.
+
+=========== ======== ======== ======== ======== ======== ======== ========
+delay (ns)  0.996    3.808    6.621    9.433    12.246   15.058   17.871
+=========== ======== ======== ======== ======== ======== ======== ========
+channel, 1  6        24       42       59       77       95       113
+model, 1    6        24       42       60       77       95       113
+channel, 2  6        24       42       59       77       95       112
+model, 2    6        24       42       60       77       95       113
+=========== ======== ======== ======== ======== ======== ======== ========
+
+Where they differ, the model reads one code higher. The fit reads each level after a hold of 200 ns, while the
+linearity bench holds its photons for about 0.4 to 2.9 us, and the held node creeps down by about 0.2 mV over the
+first microsecond after that (tt, code 112). Fitting the levels after a longer hold is the first thing to try if
+the margin is needed.

@@ -47,7 +47,7 @@ runs.
 | power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 125.3 | not known yet | | | see below |
 | core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.27 | 19.98 | not known yet | not known yet | met at tt |
 | dnl: largest \|DNL\| of the model's code-density test, fitted at each corner | ≤ 0.8 LSB | | 0.145 (model) | 0.086 (model) | 0.117 (model) | met, see below |
-| model_agreement: largest \|model code − channel code\| at seven delays, both stages | ≤ 1 LSB at tt | | running | | | see below |
+| model_agreement: largest \|model code − channel code\| at seven delays, both stages | ≤ 1 LSB at tt | | 1 (model against extracted) | | | met, no margin |
 | logic_bench, logic_reset | logic rows | | | | | not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | | met, see Logic flow |
 
@@ -69,8 +69,10 @@ on the extracted core, so the schematic now reads about 3 % steep.
 
 The dnl figures are the model's, fitted on the extracted core with the comparator, gate drivers and clock buffer
 as schematics, each from one run of `signoff sim signoff/pestac.toml code_density --corner CORNER -j 1` on the
-code of commit 172ed26, 10 to 12 CPU-minutes each. Their figures and the fitted parameters are in
-`doc/model.rst`.
+code of commit 172ed26, 10 to 12 CPU-minutes each. The agreement figure is from one run of `signoff sim
+signoff/pestac.toml model --corner tt -j 1` on commit 2242837, 50 CPU-minutes: the model reads one code above
+the extracted channel at 9.43 ns on both stages and at 17.87 ns on stage 2, and agrees elsewhere. The figures
+and the fitted parameters are in `doc/model.rst`.
 
 At 2 and 18 ns the extracted channel reads 12 and 113 (stage 1) and 12 and 114 (stage 2) at tt, against
 floor(delay/LSB) of 12 and 115. At ff_hot stage 2 reads 12 at 2 ns against 13, one LSB under the ±0.5 LSB that
