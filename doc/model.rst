@@ -120,6 +120,6 @@ model, 2    6        24       42       60       77       95       113
 =========== ======== ======== ======== ======== ======== ======== ========
 
 Where they differ, the model reads one code higher. The fit reads each level after a hold of 200 ns, while the
-linearity bench holds its photons for 0.65 to 2 us before their conversion frames, and the held node creeps down by about 0.2 mV over the
-first microsecond after that (tt, code 112). Fitting the levels after a longer hold is the first thing to try if
-the margin is needed.
+linearity bench holds its photons for 0.65 to 2 us before their conversion frames, and the held node creeps down
+by about 0.2 mV over the first microsecond after that (tt, code 112). Fitting the levels after a longer hold is
+the first thing to try if the margin is needed.
