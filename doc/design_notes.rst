@@ -156,6 +156,100 @@ Comparator input rebuilt on followers
    - With L = 1 um latch devices the decision took 3.3 to 3.9 ns against 3.0 ns of CLK high. L = 0.5 um
      gives 1.1 to 2.3 ns.
 
+Comparator reworked for offset, latch speed and headroom
+   The comparator's own review (design review, cases 20 to 24) and the offset bench left five faults. The
+   offset sigma was 1.93 and 2.01 mV, VREF lagged an unloaded 4·Cs at the ramp start, the held follower could
+   not track a 25 V/us charge, the latch left small inputs unresolved at ss, -20 C, 1.7 V with low R and C,
+   and the pairs' tails had 4 mV of headroom at ff_hot. The comparator bench now charges Cs at 25 V/us up to
+   edge 3 and measures each decision against unloaded copies of Cs and 4·Cs. Its error is the code offset
+   that the comparator adds, including the charge that the followers take from VREF. On the old comparator
+   that error was 1.0 to 2.2 mV over tt, ss_cold and ff_hot, and 1.84 mV at ss_cold_1v7_low_rc.
+
+   We made the following attempts (schematic, 30 samples at tt for the sigma, comparator bench for the rest):
+
+   ====  ================================================  =========================================================
+   #     change                                            result
+   ====  ================================================  =========================================================
+   1     followers L 0.5 to 0.75 um, pairs W 24 to 40 um,  sigma 1.25 and 1.39 mV. Latch time constant 50 to 100 ps.
+         loads 55 to 70 kOhm, latch with short cross       Error 2.0 to 3.2 mV, and 4.3 mV at ss_cold with 0.56 V
+         devices, differential detectors                   held, before the lead was set again
+   2     followers L 1 um at 3.75 uA                       sources 10 mV from saturation at ss_cold with 0.56 V
+                                                           held, preamplifier gain down 20 %. Dropped.
+   3     pairs W 60 um, loads 90 kOhm                      preamplifier output pole about 7.6 ns, error spread
+                                                           3.8 mV over levels and corners. Dropped.
+   4     lead switched on with its pair                    its turn-on kicked VBN by 5 mV and the error spread
+                                                           grew to 3.9 mV. Dropped.
+   5     pairs W 48 um, loads 80 kOhm, lead 440 nA         sigma 1.35 and 1.19 mV, error -1.57 to +1.57 mV at tt,
+         (kept)                                            ss_cold and ff_hot, -1.52 to +0.93 mV at the crossings
+   6     old followers and pairs with the new latch        error 0.74 to 1.72 mV at tt, ss_cold and
+         (not kept)                                        ss_cold_1v7_low_rc before the lead was set again, a
+                                                           spread of about ±0.5 mV. Sigma not run, about 1.9 mV
+                                                           from the device sensitivities.
+   ====  ================================================  =========================================================
+
+   The error against the copies comes mostly from the reference path. The followers on VREF must charge their
+   outputs at the ramp's slope, so their Vsg drops, their gates take charge from VREF, and the preamplifier's
+   output pole adds its own delay. The lead current cancels the sum at one point, but the sum grows with the
+   followers' gate area and the load on their outputs, and those are the areas that set the offset sigma. We
+   found no sizing within the 20 uW that meets the 1.3 mV aim for the sigma and the 0.75 mV share for the error
+   together. The error that is left changes with the held level by about 1 mV and with temperature by about
+   0.7 mV, because the lead's shift follows kT/q while the output pole's delay does not.
+
+   The latch's cross devices are now L = 0.25 um (NMOS) and L = 0.15 um (PMOS). At ss_cold_1v7_low_rc the
+   split of the two sides grows with a time constant of 55 to 99 ps, down from 360 to 760 ps. The detectors
+   that set the output latch are differential, so both sides sagging together no longer sets and resets it.
+   The longer followers and wider pairs raise the common source by about 75 mV, which leaves the tail
+   79 mV above saturation at ff_hot with both inputs at 0 V.
+
+   The top of the held range stays tight. At ss, -20 C, 1.7 V with 0.56 V held the follower sources sit
+   48 mV above saturation (88 mV before), the followers' input capacitance rises from 6.3 fF to 12.4 fF
+   on a held node and 13.2 fF on each reference follower, and the error there is among the largest.
+   Below 0.45 V, and at tt and ff_hot over the whole range, the input capacitance is within 0.2 fF of the
+   old comparator's on each held node and within 0.4 fF on VREF.
+
+   In the channel bench at tt with the extracted core the codes are 11 and 113 on stage 1 and 11 and 112 on
+   stage 2 for 1.98 and 17.98 ns, a largest error of 3.06 LSB against 2.07 LSB before (function_typ, met).
+   The old comparator's error of +1.2 to +1.5 mV at tt had hidden part of the channel's negative offset. The
+   power bench gives 128.6 uW at tt, and the comparator bench 37.3 uA of idle current (37.1 uA before).
+   The noise bench at tt gives 149 uV for the comparator against 192 uV before, and 19.7 ps of timing noise
+   in all against 20.4 ps.
+
+Lead set for the channel, and the ratio trim again
+   With the lead at 440 nA the channel read 11 at 2 ns on both stages at tt (1.98 ns, floor 12), so the rest
+   of the channel decides about one LSB early once the reference path's lag is cancelled in full. We ran the
+   channel bench at tt with the extracted core for three longer lead devices (``signoff sim
+   signoff/pestac.toml channel --corner tt --samples 0`` in copies of the tree). The codes at 2 and 18 ns
+   were 12 113 12 113 at 3 um, 12 114 12 114 at 5.5 um and 13 114 13 114 at 9 um, so the code at 2 ns turns
+   over between 5.5 and 9 um and 5.5 um puts it near the middle of the ±0.5 LSB window. The comparator bench
+   then reads the decision 3.1 to 5.3 mV late against the unloaded copies at tt, ss_cold and ff_hot, which is
+   the part of the reference path's lag that the lead now leaves in. Where the other one LSB comes from is
+   not found yet. The held levels of the channel at tt lie on a line that crosses zero about 250 ps after
+   the EVENT-to-STOP delay starts, and the core alone (core_ramps) shows a pedestal of the same sign.
+
+   The crossings of the reference with the held levels also gave the channel's gain. With the 62 fF trim
+   the 16 ns between the two delays spanned 101.4 clock periods at tt, an FSR of 20.2 ns (20.0 at ss_cold and
+   20.35 at ff_hot), so the codes at 18 ns ran one to two LSB low although core_ramps read 19.98 ns. The trim
+   is now 5.84 um on a side, about 72 fF. With both changes the channel bench reads 13 115 12 115 at tt,
+   11 114 11 114 at ss_cold and 13 114 13 114 at ff_hot (``signoff sim signoff/pestac.toml channel --corner
+   tt,ss_cold,ff_hot --samples 0``, extracted core), a largest error of 0.67, 0.65 and 1.49 LSB against 2.07,
+   0.95 and 2.48 before. DRC and LVS of the core are clean with the larger trim.
+
+Ramp benches read the settled held level
+   With the comparator as its load, ramp_core read the droop from 10 ns after the charge, while the held
+   node's follower was still catching up, and the slopes from the first nanoseconds of a charge, while the
+   follower's lag was still building. The conversion sees the level after the follower has settled, about
+   70 ns after the charge. The bench now takes each held level 80 to 100 ns after its charge and the slope as
+   that level over the charge time, so a pedestal of a few mV counts in the slope (under 1 %). At
+   ss_cold_1v7_low_rc and ff_hot_1v7 the ratios are then 41.2 to 41.5 and the droop -0.09 to +0.35 mV, all
+   within their rows (before the trim and lead changes above). The reference reset row now reads the size of
+   VREF's distance from VSSA, because the followers on VREF pull it under VSSA (-0.83 mV at ff, 85 C, 1.7 V
+   20 ns into the reset), and the row is judged at that crossing too. At 50 ns the distance is under 40 uV,
+   and the shortest reset before a ramp starts again is 30 clock periods, 187 ns. Those figures were taken
+   with the earlier comparator. With the reworked comparator, the 72 fF trim and the 5.5 um lead (``signoff
+   sim signoff/crossings.toml comparator ramp_core`` at the four crossings) the ratios are 41.5 to 42.0, the
+   droop 0.40 to 1.38 mV, over its row at ss_cold_1v7_low_rc, and VREF is 0.79 to 2.10 mV under VSSA at 20 ns
+   and under 0.11 mV at 50 ns. The larger followers take more charge from VREF as it falls. Both rows are open.
+
 First held voltage after power-up 6 mV low
    In the channel bench the first observed held voltage read 6.7 mV below the later ones (schematic, tt), and
    its code one to three LSB low. The held nodes float in the operating point, before the logic drives the
@@ -223,9 +317,9 @@ Crossings
 
 Two rows of signoff/crossings.toml missed at a crossing in make crossings (schematic). The charge driver's
 rise minus fall delay was 15.05 ps at ff, 85 C, 1.7 V against its 15 ps share, and is now within 6.3 ps
-(Gate driver rise against fall at the crossings, above). The comparator's held-node move plus offset is
-1.31 mV at ss, -20 C, 1.7 V with low resistors and capacitors against its 0.75 mV share, and the comparator
-has not been changed for it yet.
+(Gate driver rise against fall at the crossings, above). The comparator's error at the decision, now read
+against unloaded copies of Cs and 4·Cs, is 1.52 mV at the worst crossing against its 0.75 mV share, after
+the rework described under "Comparator reworked for offset, latch speed and headroom".
 
 Ramp benches loaded with the comparator
    stage_ramp and ramp_core loaded each held node and VREF with one PMOS device of the first comparator's
