@@ -43,6 +43,9 @@ module pestac_ctrl (
   localparam logic [8:0] PARK_HIGH   = 9'd138;
   localparam logic [8:0] LAST_EDGE   = 9'd319;
 
+  // Shortest stage reset, about twelve time constants of Cs through its reset switch
+  localparam logic [8:0] RESET_EDGES = 9'd16;
+
   // Gray of count 127, as the counter holds it after the ramp
   localparam logic [6:0] FULL_SCALE  = 7'b1000000;
 
@@ -50,6 +53,7 @@ module pestac_ctrl (
   logic [8:0] edge_next;
   logic       observer;
   logic       observer_next;
+  logic       short_reset;
   logic       banked;
 
   logic [1:0] armed;
@@ -80,11 +84,21 @@ module pestac_ctrl (
     end
   end
 
+  // Early FRAME
+  // The new observer was reset at edge 138 of the frame that ends, so a FRAME
+  // before edge 154 gives it less than RESET_EDGES of reset, and one before
+  // edge 138 none at all, with its held voltage and flip-flops still set. Its
+  // reset then runs to edge RESET_EDGES of the new frame and its window opens
+  // there.
+  assign short_reset = frame && edge_count < PARK_HIGH + RESET_EDGES - 9'd1;
+
   // Observation window
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       armed <= 2'b00;
     end else if (edge_next == 9'd0) begin
+      armed <= short_reset ? 2'b00 : observer_next ? 2'b10 : 2'b01;
+    end else if (edge_next == RESET_EDGES) begin
       armed <= observer_next ? 2'b10 : 2'b01;
     end else if (edge_next == LAST_EDGE) begin
       armed <= 2'b00;
@@ -100,9 +114,12 @@ module pestac_ctrl (
       park        <= 2'b11;
     end else begin
       if (edge_next == 9'd0) begin
-        stage_reset[observer_next] <= 1'b0;
+        stage_reset[observer_next] <= short_reset;
         park[observer_next]        <= 1'b1;
       end
+
+      if (edge_next == RESET_EDGES)
+        stage_reset[observer_next] <= 1'b0;
 
       if (edge_next == PARK_LOW)
         park[~observer_next] <= 1'b0;
