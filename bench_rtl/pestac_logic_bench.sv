@@ -405,6 +405,7 @@ module pestac_logic_bench;
   int    wrong_edges [FRAMES * SIGNALS];
   int    first_wrong [FRAMES * SIGNALS];
   int    bank_changes [FRAMES];
+  int    edge_samples [FRAMES];
   int    reset_wrong [FRAMES + 1];
   int    reset_samples [FRAMES + 1];
   logic [7:0] bank_at_start [FRAMES];
@@ -429,6 +430,7 @@ module pestac_logic_bench;
     end
     for (int g = 0; g < FRAMES; g++) begin
       bank_changes[g]  = 0;
+      edge_samples[g]  = 0;
       bank_was_read[g] = 1'b0;
     end
   end
@@ -452,6 +454,7 @@ module pestac_logic_bench;
       end else begin
         n = $rtoi(($realtime - SETTLE - edge_zero[g]) / CLK_PERIOD + 0.5);
         converter = 3 - observer[g];
+        edge_samples[g]++;
 
         wanted[observer[g] - 1]     = 1'b1;
         wanted[converter - 1]       = !(n >= 4 && n <= 137);
@@ -594,6 +597,7 @@ module pestac_logic_bench;
   // Verdicts
   initial begin
     int converter;
+    int wanted_samples;
     int read_case;
     int slot;
     int wanted_pulses;
@@ -604,6 +608,11 @@ module pestac_logic_bench;
 
     for (int g = 0; g < FRAMES; g++) begin
       converter = 3 - observer[g];
+
+      // The run ends at edge 140 of the last frame, and a reset at edge r leaves edges 0 to r.
+      wanted_samples = g == FRAMES - 1 ? 140 : reset_edge[g] >= 0 ? reset_edge[g] + 1 : frame_length[g];
+      check(frame_case[g], edge_samples[g] == wanted_samples,
+            $sformatf("frame %0d, sampled at %0d edges, expected %0d", g, edge_samples[g], wanted_samples));
 
       for (int s = 0; s < SIGNALS; s++)
         check(frame_case[g], wrong_edges[g * SIGNALS + s] == 0,

@@ -70,6 +70,12 @@ CHARGE race in zero-delay RTL
 ``event`` is a keyword
    SystemVerilog reserves ``event``, so the port is the escaped identifier ``\event``.
 
+Early FRAME left the new observer unreset
+   A FRAME before edge 138 made the converting stage the observer with its start and finish flip-flops still
+   set, so its new photon was lost and its old voltage was converted with HIT high (logic bench, nine failed
+   checks). A new observer that got less than 16 edges of reset now stays in reset to edge 16 and opens its
+   window there (doc/logic.rst).
+
 Logic flow
 ----------
 

@@ -14,17 +14,17 @@ def figures(name):
 
 
 def test_passing_run():
-    assert figures("passing.log") == {"failures": 0, "reset_unknowns": 0, "checks": 348}
+    assert figures("passing.log") == {"failures": 0, "reset_unknowns": 0, "checks": 373}
 
 
 def test_failures_are_counted():
     # The control before its early-FRAME mend: nine checks of that case fail.
-    assert figures("early_frame_unmended.log") == {"failures": 9, "reset_unknowns": 0, "checks": 348}
+    assert figures("early_frame_unmended.log") == {"failures": 9, "reset_unknowns": 0, "checks": 373}
 
 
 def test_unknown_outputs_are_counted():
     # Banks without a reset value: fourteen code bits unknown, and three checks of the reset case fail.
-    assert figures("banks_not_reset.log") == {"failures": 3, "reset_unknowns": 14, "checks": 348}
+    assert figures("banks_not_reset.log") == {"failures": 3, "reset_unknowns": 14, "checks": 373}
 
 
 @pytest.mark.parametrize("name", [
