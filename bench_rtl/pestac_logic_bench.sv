@@ -154,7 +154,7 @@ module pestac_logic_bench;
   endfunction
 
   // First falling STOP after a time
-  // One fall is left out, so that a charge runs past the end of the range.
+  // The bench leaves one fall out, so that a charge runs past the end of the range.
   real left_out;
 
   function automatic real next_stop_fall(input real at);
@@ -361,7 +361,7 @@ module pestac_logic_bench;
     end
   end
 
-  // The first reset comes after 10 ns of unknown state, so it is a real falling edge.
+  // RST_N stays high for the first 10 ns, so the first reset is a real falling edge on unknown state.
   initial begin
     rst_n = 1'b1;
     #(RESET_FALL);
@@ -388,8 +388,7 @@ module pestac_logic_bench;
     end
   end
 
-  // Where the bench is
-  // -1 before the first FRAME
+  // Frame at a time, -1 before the first
   function automatic int frame_at(input real at);
     int found;
     found = -1;
