@@ -143,3 +143,8 @@ whole ``signoff run`` with its fault check was not run here.
 With the mend, ``make flow`` still routes the control with 0 violations, a worst setup slack of 0.337 ns and a
 worst hold slack of 0.140 ns over the slow and fast corners. These are OpenSTA's figures on the routed layout
 with OpenRCX parasitics.
+
+The channel bench was run once on the mended control, with
+``signoff sim signoff/pestac.toml channel --corner tt --samples 0 -j 1 --out build/sim/logic-channel``
+(extracted ramp core, schematic comparator, gate drivers and clock buffer, the logic in d_cosim). It read codes
+13 and 115 on stage 1 and 12 and 115 on stage 2 at 1.98 and 17.98 ns, with code_error_lsb at 0.672.
