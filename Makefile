@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RESULTS := results
 
-.PHONY: typ corners mc test pytest signoff core model flow datasheet clean
+.PHONY: typ corners mc test pytest signoff core model model-agreement flow datasheet clean
 
 # Sweep record
 # A sweep's printed lines and signoff's table go to $(RESULTS)/NAME.md whether it passes or fails, and make
@@ -78,6 +78,15 @@ signoff: rtl core build/.python-ready
 flow:
 	$(PYTHON) flow/run_flow.py build/flow/make
 	$(PYTHON) -m pestac.flow_report build/flow/make
+
+# Real-number model: fit at typical and its code-density test. The fitted parameters are left in
+# build/sim/model/spec/code_density/tt/model_parameters.txt.
+model: core build/.python-ready
+	$(call record,model,build/sim/model,$(SIGNOFF) sim signoff/pestac.toml code_density --corner tt -j 1 --out build/sim/model)
+
+# The model against the whole channel at the seven delays, about an hour on two threads
+model-agreement: rtl core build/.python-ready
+	$(call record,model-agreement,build/sim/model-agreement,$(SIGNOFF) sim signoff/pestac.toml model --corner tt -j 1 --out build/sim/model-agreement)
 
 # Datasheet plots from fresh runs. A row that misses still leaves its logs, so the plots are drawn from what
 # the benches printed, and the generator fails on any log that is missing or unreadable.
