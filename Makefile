@@ -72,7 +72,7 @@ flow:
 model: core build/.python-ready
 	$(call record,model,build/sim/model,$(SIGNOFF) sim signoff/pestac.toml code_density --corner tt -j 1 --out build/sim/model)
 
-# The model against the whole channel at the seven delays, about an hour on two threads
+# The model against the whole channel at the seven delays, about 30 minutes on two threads
 model-agreement: rtl core build/.python-ready
 	$(call record,model-agreement,build/sim/model-agreement,$(SIGNOFF) sim signoff/pestac.toml model --corner tt -j 1 --out build/sim/model-agreement)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 CLK_NS = 6.25
 # Frame periods set by frame_period in each deck. The channel bench converts in 160-edge frames, which still end
 # after edge 138 and keep CLK and STOP in the same phase at every frame start (1000 ns is ten STOP periods).
-FRAME_NS = {"channel": 1000.0, "linearity": 2000.0, "power": 2000.0}
+FRAME_NS = {"channel": 1000.0, "linearity": 2000.0, "power": 2000.0, "agreement": 1000.0}
 # Edge 0 of frame 0: the CLK edge that samples the first FRAME pulse of benches/channel_setup.spice.
 FIRST_EDGE_NS = 51.05
 STOP_FIRST_FALL_NS = 2.75
@@ -61,13 +61,25 @@ def linearity():
     return times
 
 
+def agreement():
+    """The linearity bench's delays in the channel bench's 160-edge frames, stage 1 in the even frames. Holds run
+    from 275 ns to 1 us, so every level has settled, as in the model's fit, before its conversion."""
+    frame_ns, times = FRAME_NS["agreement"], []
+    for frame in range(14):
+        index = frame // 2
+        edge = 1 if index == 6 else 20 + 20 * index
+        times.append(photon_ns(frame, edge, LINEARITY_DELAYS_NS[index], frame_ns))
+    return times
+
+
 def power():
     return [photon_ns(frame, 40, 10.0, FRAME_NS["power"]) for frame in range(3)]
 
 
 def main():
     folder = Path(__file__).parent
-    for name, times in (("channel", channel()), ("linearity", linearity()), ("power", power())):
+    for name, times in (("channel", channel()), ("linearity", linearity()), ("power", power()),
+                        ("agreement", agreement())):
         text = f"* Photon triggers of the {name} bench, written by benches/stimulus.py\n{pwl(times)}\n"
         (folder / f"{name}_photons.spice").write_text(text)
 

@@ -29,11 +29,14 @@ HITS_PER_CODE = 256
 DENSITY_SEED = 20261220
 # Processes that share the frames of the test
 DENSITY_SPLIT = 2
+# The test runs in Verilator, about ten times faster than Icarus. The first photons of each part run in Icarus too,
+# and both must read the same codes.
+CROSS_CHECK_PHOTONS = 256
 
-# Agreement with the channel, on the linearity bench's run
-LINEARITY_DECK = "benches/linearity.spice"
-LINEARITY_STOP_NS = 20.0
-LINEARITY_FRAME_NS = 2000.0
+# Agreement with the channel: the linearity bench's delays in the channel bench's 160-edge frames
+AGREEMENT_DECK = "benches/agreement.spice"
+AGREEMENT_STOP_NS = 20.0
+AGREEMENT_FRAME_NS = 1000.0
 COSIM = "$ROOT/build/rtl/pestac_bench.vvp"
 
 
@@ -48,13 +51,29 @@ class ModelConversion:
 # Running the model
 
 def build(folder):
-    """Compile the model bench into the run folder. The bench file goes first, so its timescale covers the RTL."""
+    """Compile the model bench for Icarus into the run folder. The bench file goes first, so its timescale covers
+    the RTL. Returns the command that runs it."""
     target = Path(folder) / "pestac_model.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(target),
                            *(str(decks.ROOT / source) for source in SOURCES)], capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
         raise MeasurementError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:300]}")
-    return target
+    return ["vvp", "-n", str(target)]
+
+
+def build_verilated(folder):
+    """Compile the model bench with Verilator on one thread. Returns the command that runs it.
+
+    The bench's delays are reals read at run time, which Verilator warns of (ZERODLY) and schedules as Icarus does.
+    """
+    objects = Path(folder) / "verilated"
+    target = objects / "pestac_model_bench"
+    done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                           "--top-module", "pestac_model_bench", "--Mdir", str(objects), "-o", target.name, "-j", "1",
+                           *(str(decks.ROOT / source) for source in SOURCES)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise MeasurementError(f"verilator failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return [str(target)]
 
 
 def read_conversions(text):
@@ -94,7 +113,7 @@ def model_command(folder, program, parameters, events_ns, stop_ns, frame_ns, nam
     folder = Path(folder)
     events = folder / f"{name}.events"
     events.write_text("".join(f"{when * 1e3:.1f}\n" for when in events_ns))
-    command = ["vvp", "-n", str(program), f"+parameters={parameters}", f"+events={events}",
+    command = [*program, f"+parameters={parameters}", f"+events={events}",
                f"+stop_period={stop_ns * 1e3:.1f}", f"+frame_period={frame_ns * 1e3:.1f}"]
     return command, folder / f"{name}.log"
 
@@ -111,7 +130,7 @@ def simulate(folder, program, parameters, runs):
         for process, log, events in started:
             process.wait()
             text = Path(log).read_text()
-            if process.returncode != 0 or "FATAL" in text or "ERROR" in text:
+            if process.returncode != 0 or "fatal" in text.lower() or "error" in text.lower():
                 raise MeasurementError(f"the model bench failed: {text.strip()[-300:]}")
             found = read_conversions(text)
             if len(found) != len(events):
@@ -197,12 +216,25 @@ def dnl_lsb(codes_by_stage):
     return worst
 
 
+def same_codes(reference, other):
+    """Fails unless two runs of the model bench converted the same photons, in order, to the same codes."""
+    if len(reference) != len(other):
+        raise MeasurementError(f"the simulators converted {len(reference)} and {len(other)} photons")
+    for one, two in zip(reference, other):
+        if abs(one.event_ns - two.event_ns) > 0.002 or (one.stage, one.code, one.hit) != (two.stage, two.code, two.hit):
+            raise MeasurementError(f"the simulators disagree on the photon at {one.event_ns:.3f} ns: stage {one.stage} "
+                                   f"code {one.code} against stage {two.stage} code {two.code}")
+
+
 def code_density(folder, parameters_path, parameters, hits_per_code=HITS_PER_CODE, seed=DENSITY_SEED):
-    program = build(folder)
+    verilated, icarus = build_verilated(folder), build(folder)
     lsb = {stage: parameters.lsb_ns(stage) for stage in (1, 2)}
     plan = density_plan(lsb, hits_per_code, seed)
     runs = [(f"density{part}", events, DENSITY_STOP_NS, DENSITY_FRAME_NS) for part, (events, taken) in enumerate(plan)]
-    results = simulate(folder, program, parameters_path, runs)
+    results = simulate(folder, verilated, parameters_path, runs)
+    checks = [(f"{name}_icarus", events[:CROSS_CHECK_PHOTONS], stop, frame) for name, events, stop, frame in runs]
+    for found, checked in zip(results, simulate(folder, icarus, parameters_path, checks)):
+        same_codes(checked, found[:len(checked)])
     codes = {1: [], 2: []}
     for (events, taken), found in zip(plan, results):
         for (stage, delay), one in zip(taken, found):
@@ -233,7 +265,7 @@ def agreement_lsb(channel, model):
 
 
 def channel_deck(folder, leave_out):
-    """The linearity bench's deck around the cells of $SIGNOFF_NETLIST, with the logic's program linked here.
+    """The agreement deck around the cells of $SIGNOFF_NETLIST, with the logic's program linked here.
 
     ngspice lowers the case of a path in d_cosim's sim_args, so the program is linked into the run folder.
     """
@@ -241,11 +273,11 @@ def channel_deck(folder, leave_out):
     program = folder / "pestac_bench.vvp"
     program.unlink(missing_ok=True)
     program.symlink_to(decks.ROOT / "build/rtl/pestac_bench.vvp")
-    lines = decks.inline(decks.ROOT / LINEARITY_DECK, leave_out, title=True)
+    lines = decks.inline(decks.ROOT / AGREEMENT_DECK, leave_out, title=True)
     text = "\n".join(lines).replace(COSIM, "./pestac_bench.vvp")
     if "./pestac_bench.vvp" not in text:
-        raise MeasurementError(f"{LINEARITY_DECK} no longer runs {COSIM}")
-    return "\n".join(["* Pestac model bench: the linearity run of the channel", *decks.header_lines(), text, ".end", ""])
+        raise MeasurementError(f"{AGREEMENT_DECK} no longer runs {COSIM}")
+    return "\n".join(["* Pestac model bench: the channel at the seven delays", *decks.header_lines(), text, ".end", ""])
 
 
 def fitted(folder, vdd):
@@ -269,11 +301,14 @@ def agreement(folder, vdd, minutes):
         if channel[2].poll() is None:
             channel[2].kill()
             channel[2].wait()
-    found = measure.conversions(measure.read_wrdata(folder / "linearity.dat"), vdd)
+    found = measure.conversions(measure.read_wrdata(folder / "agreement.dat"), vdd)
     picked = [measure.nearest(found, stage, delay, tolerance_ns=0.5) for stage in (1, 2) for delay in measure.LINEARITY_DELAYS_NS]
-    program = build(folder)
     events = [one.event_ns for one in sorted(picked, key=lambda one: one.event_ns)]
-    (model,) = simulate(folder, program, parameters_path, [("agreement", events, LINEARITY_STOP_NS, LINEARITY_FRAME_NS)])
+    (model,) = simulate(folder, build_verilated(folder), parameters_path,
+                        [("agreement", events, AGREEMENT_STOP_NS, AGREEMENT_FRAME_NS)])
+    (checked,) = simulate(folder, build(folder), parameters_path,
+                          [("agreement_icarus", events, AGREEMENT_STOP_NS, AGREEMENT_FRAME_NS)])
+    same_codes(checked, model)
     for one in sorted(picked, key=lambda one: (one.stage, one.delay_ns)):
         other = next(other for other in model if abs(other.event_ns - one.event_ns) <= 0.002)
         print(f"* stage {one.stage} delay {one.delay_ns:.4f} ns channel {one.code} model {other.code}")
@@ -283,7 +318,7 @@ def agreement(folder, vdd, minutes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["code_density", "agreement"])
-    parser.add_argument("--channel-minutes", type=float, default=100, help="time limit of the channel run")
+    parser.add_argument("--channel-minutes", type=float, default=55, help="time limit of the channel run")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -168,3 +168,27 @@ def test_fitted_lsb_counts_the_offset_slope():
     assert fit.fitted_lsb_ns(0.0005 * steps, 0.0, 0.020, 0.0, rising) == pytest.approx(0.15625 / 1.01, rel=1e-6)
     assert fit.offset_at(rising, 0.225) == pytest.approx(0.00225)
     assert fit.offset_at(rising, 0.5) == pytest.approx(0.0045)
+
+
+# Simulators
+
+def test_same_codes_on_identical_runs():
+    found = conversions("agreement_known.log")
+    model.same_codes(found, conversions("agreement_known.log"))
+
+
+@pytest.mark.parametrize("name", ["agreement_one_code_off.log", "agreement_missing.log", "agreement_swapped_stage.log",
+                                  "agreement_no_hit.log"])
+def test_same_codes_fails_on_any_difference_either_way(name):
+    with pytest.raises(MeasurementError):
+        model.same_codes(conversions("agreement_known.log"), conversions(name))
+    with pytest.raises(MeasurementError):
+        model.same_codes(conversions(name), conversions("agreement_known.log"))
+
+
+def test_same_codes_fails_on_a_shifted_event():
+    found = conversions("agreement_known.log")
+    moved = conversions("agreement_known.log")
+    moved[3].event_ns += 0.01
+    with pytest.raises(MeasurementError):
+        model.same_codes(found, moved)
