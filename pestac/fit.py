@@ -27,6 +27,11 @@ WIDTHS_NS = (1.25, 9.5, 17.5)
 # few tenths of a mV for a microsecond more. Each level is therefore held 200 ns and read just before the
 # conversion frame unparks the pair, and the droop comes from a hold run of its own, fitted from 1 us on.
 HOLD_EDGES = 32
+# The first release waits for the follower bias to recover from power-up, about 300 ns, and each stage is then
+# reset for 22 edges between rounds, as in the channel's 160-edge frames. With 4 edges of reset the next level
+# read 1.5 mV low after a 17.5 ns charge, and the first round at edge 8 read 2 mV low (tt).
+FIRST_RELEASE_EDGE = 56
+RESET_EDGES = 22
 DROOP_FROM_NS = 1000.0
 DROOP_TO_NS = 3000.0
 # The preamplifier outputs are read just ahead of each strobe.
@@ -65,13 +70,13 @@ class Round:
 
 def plan(widths_ns=WIDTHS_NS):
     """The rounds of one stage run. Each conversion ends 14 edges after its code could be at 10 % of gain error."""
-    rounds, edge = [], 8
+    rounds, edge = [], FIRST_RELEASE_EDGE
     for index, width in enumerate(widths_ns):
         last = index == len(widths_ns) - 1
         frame = edge + 5 + HOLD_EDGES
         span = 138 if last else min(138, 7 + math.ceil(1.1 * width / LSB_NS) + 14)
         rounds.append(Round(width, edge, edge_ns(edge + 4) + 1.7, frame, frame + span))
-        edge = frame + span + 4
+        edge = frame + span + RESET_EDGES
     return rounds
 
 
