@@ -2,10 +2,14 @@ Real-number model
 =================
 
 The model stands in for the analog part of the channel in records too long for transistors, such as the
-code-density test. It is ``model/pestac_model.sv``, run in Icarus with the unchanged conversion control and the
-bench Gray counter of ``bench_rtl/pestac_bench.sv``, and it has the transistor channel's ports towards the logic.
-Its parameters are fitted at each corner from block runs that the same bench makes first, so a change to a
-block reaches the model without anyone copying a number.
+code-density test. It is ``model/pestac_model.sv``, run with the unchanged conversion control and the bench Gray
+counter of ``bench_rtl/pestac_bench.sv``, and it has the transistor channel's ports towards the logic. Its
+parameters are fitted at each corner from block runs that the same bench makes first, so a change to a block
+reaches the model without anyone copying a number.
+
+The model benches compile it with Verilator, which runs the code-density test about ten times faster than Icarus.
+The first 256 photons of each part of that test, and every photon of the agreement run, are run in Icarus as
+well, and the bench fails unless both simulators give the same codes. The logic's own benches keep Icarus.
 
 Equations
 ---------
@@ -42,13 +46,24 @@ hold                both stages charged for 17.5 ns and held 3 us with the pairs
 
 S and t_d come from a least-squares line through the three held levels, taken back to the end of the charge.
 The threshold lies between the strobe that decided high and the one before it, where the preamplifier output
-crosses zero, and Voff is the table's VREF there less the model's V at that time. Where the latch disagrees
-with the preamplifier, the threshold is put on the strobe that the latch chose and the fit prints a note.
+(``drain_held`` less ``drain_ref``) crosses zero, and Voff is the table's VREF there less the model's V at that
+time. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
+and the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
+few mV of zero at the deciding strobe.
 
-The held node goes on rising for about 100 ns after CHARGE falls (4 mV at code 8 and 28 mV at code 112 at tt,
-schematic comparator on the extracted core) while the comparator's follower catches up. The fit therefore reads
-each level after 200 ns, so the model holds the settled level. A photon within about 100 ns of the end of a
-frame is converted before its level has settled, which the model does not show.
+The rounds are laid out as the channel's 160-edge frames leave a stage. Each stage run first releases its stage
+at edge 56, after the follower bias has recovered from power-up, and resets it for 22 edges between rounds. In an
+earlier layout the first round started at edge 8 and the resets lasted 4 edges. Its 9.5 ns level then read
+2.1 mV lower as a first round than as a second one, and a 17.5 ns level 1.5 mV lower right after another
+17.5 ns round (tt, a stage deck of the fit with four rounds, run by hand with ngspice). The fitted Voff came out at −0.95, +2.16 and
++0.97 mV, against −0.21, +0.80 and +1.81 mV with the present layout.
+
+The held node goes on rising for about 100 ns after CHARGE falls (6 mV at code 8 and 56 mV at code 112 at tt)
+while the comparator's follower catches up. The fit therefore reads each level after 200 ns, so the model holds
+the settled level. With CLK running the level then falls by about 0.4 mV more over the next 800 ns at code 112
+and 0.3 mV at code 60, which the model does not show. The hold run, with CLK at rest, instead rises by 0.8 mV
+over that time, and its droop is taken from 1 us on. A photon within about 100 ns of the end of a frame is
+converted before its level has settled, which the model does not show either.
 
 Benches
 -------
@@ -59,7 +74,7 @@ bench           corners       what it does
 code_density    every corner  the fit, then 256 photons a code on each stage, delays uniform from 0 to 128 of
                               that stage's fitted LSB, STOP every 25 ns, 160-edge frames, seed 20261220. Prints
                               ``dnl_lsb``, the largest absolute DNL of both stages over all 128 codes
-model           tt            the linearity bench's run of the whole channel with the extracted core, with the
+model           tt            the whole channel with the extracted core (``benches/agreement.spice``), with the
                               fit beside it, then the model on the channel's EVENT times. Prints
                               ``agreement_lsb``, the largest absolute difference of model and channel codes
                               over the seven delays of each stage
@@ -69,7 +84,12 @@ The fitted LSB of a stage is the mean width of its inner codes 1 to 126 in the m
 Voff with level. The delays of the code-density test are drawn one in each of 128 × 256 equal slices of the
 range and then shuffled, so a code's count is within one or two of its share and the figure shows the model's
 DNL rather than the spread of a random count. The photon's edge in its frame is drawn too, so hold times
-spread as in operation. The test runs on two Icarus processes, each on its own half of the frames.
+spread as in operation. The test runs on two processes, each on its own half of the frames.
+
+The agreement deck carries the linearity bench's seven delays, (6.5 + 18k) LSB for k = 0 to 6, on each stage in
+the channel bench's 160-edge frames with KLU, stage 1 in the even frames. The photons sit at edges 20, 40, ...
+120 of their frames and the longest delay at edge 1, so the holds run from 275 ns to 1 us. The 14 frames and
+the last conversion take 14.96 us. The photon file is written by ``benches/stimulus.py``.
 
 ``make model`` runs the code-density bench at tt and leaves the fitted parameters in
 ``build/sim/model/spec/code_density/tt/model_parameters.txt``. ``make model-agreement`` runs the model bench.
@@ -79,47 +99,96 @@ Results
 
 The figures below are the model's, fitted on the extracted ramp core with the comparator, gate drivers and clock
 buffer as schematics. Each code-density figure is from one run of
-``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1`` (out folders ``build/sim/h4-cd``,
-``build/sim/h4-cd-ss_cold`` and ``build/sim/h4-cd-ff_hot``), on the code of commit 172ed26.
+``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1 --samples 0`` (out folders
+``build/sim/cd3-tt``, ``build/sim/cd3-ss_cold`` and ``build/sim/cd3-ff_hot``), on the code of commit 269e513.
 
 ========================== ======== ======== ========
 figure                     tt       ss_cold  ff_hot
 ========================== ======== ======== ========
-dnl_lsb (limit 0.8)        0.145    0.086    0.117
-DNL of code 0, stage 1     +0.145   +0.012   +0.023
-DNL of code 127, stage 1   −0.137   −0.008   −0.020
-largest inner DNL          0.102    0.086    0.117
-fitted LSB, stage 1 (ps)   157.71   156.82   159.28
-slope, stage 1 (uV/ps)     21.00    18.68    23.63
-pedestal, stage 1 (mV)     −4.60    −3.67    −5.75
-t_d, stage 1 (ps)          −4.1     −21.7    −18.6
-Voff at code 8 (mV)        −0.63    −0.54    −0.58
-Voff at code 60 (mV)       +1.16    +0.58    +2.13
-Voff at code 112 (mV)      +1.51    +1.14    +2.48
-droop, stage 1 (mV/us)     +0.016   +0.017   +0.029
-decision delay (ns)        2.01     2.63     1.80
-CPU-minutes                11.0     10.1     11.6
+dnl_lsb (limit 0.8)        0.184    0.156    0.215
+DNL of code 0, stage 1     +0.184   +0.051   +0.004
+DNL of code 1, stage 1     −0.176   −0.152   −0.215
+DNL of code 127, stage 1   −0.180   −0.051   +0.012
+fitted LSB, stage 1 (ps)   156.16   155.40   157.60
+slope, stage 1 (uV/ps)     20.99    18.66    23.66
+pedestal, stage 1 (mV)     −4.27    −3.46    −5.26
+t_d, stage 1 (ps)          +30.2    +6.1     +25.2
+Voff at code 8 (mV)        −0.21    −0.24    +0.29
+Voff at code 60 (mV)       +0.80    +0.11    +1.82
+Voff at code 112 (mV)      +1.81    +1.37    +2.72
+droop, stage 1 (mV/us)     +0.024   +0.022   +0.052
+decision delay (ns)        1.04     1.31     0.75
+CPU-minutes                4.9      5.0      5.0
 ========================== ======== ======== ========
 
-The largest inner DNL is code 1 at every corner (−0.10 at tt): VREF climbs 3.0 mV from strobe 8 to strobe 9
-against 3.3 mV a count later in the ramp, as the reference and its followers start. Stage 2 reads within 0.02
-of stage 1 everywhere. About 4.5 minutes of each run is the fit and the rest the 65,536 conversions in Icarus.
+Code 1 is the narrowest inner code at every corner. At tt VREF climbs 2.68 mV from strobe 8 to strobe 9 against
+3.31 mV a count in mid-ramp (fitted reference table), as the reference and its followers start. Stage 2 reads
+within 0.02 of stage 1 everywhere.
 
-The agreement figure is from one run of ``signoff sim signoff/pestac.toml model --corner tt -j 1`` (out folder
-``build/sim/h4-model2``) on the code of commit 2242837, 50.4 CPU-minutes and 48 minutes of wall time. The
-channel is the linearity bench's run with the extracted core, and the delays are those measured at its pins.
-agreement_lsb is 1 against the limit of 1, so the row is met with no margin.
+Each CPU figure is user plus system time from ``/usr/bin/time`` around the ``signoff sim`` command, with the
+machine's 8 cores shared with other runs (load about 7). Of the 4.9 minutes at tt, the fit took about 4 (two stage
+runs of about 2 minutes each and a hold run of 6 s), the Verilator build 20 s, the 65,536 conversions in
+Verilator about 6 s on each of the two processes, and the Icarus check 2 s. With the whole test in Icarus, the
+bench took 8.6 CPU-minutes at tt (``build/sim/cd-tt``, on the merged design before these changes, load below 1),
+of which the conversions were about 3 minutes on each process. The same Verilator and Icarus runs gave identical
+codes for the first 4,000 photons of that run.
+
+Agreement with the channel
+--------------------------
+
+The agreement figure is from one run of ``signoff sim signoff/pestac.toml model --corner tt -j 1 --samples 0``
+(out folder ``build/sim/ag2-tt``) on the code of commit 269e513, 26.2 CPU-minutes and 23.7 minutes of wall
+time. The delays are those measured at the channel's pins. agreement_lsb is 1 against the limit of 1, so the row
+is met with no margin.
 
 =========== ======== ======== ======== ======== ======== ======== ========
-delay (ns)  0.996    3.808    6.621    9.433    12.246   15.058   17.871
+delay (ns)  0.996    3.808    6.620    9.433    12.246   15.058   17.871
 =========== ======== ======== ======== ======== ======== ======== ========
-channel, 1  6        24       42       59       77       95       113
-model, 1    6        24       42       60       77       95       113
-channel, 2  6        24       42       59       77       95       112
-model, 2    6        24       42       60       77       95       113
+channel, 1  6        24       42       60       78       96       115
+model, 1    6        24       42       60       78       96       114
+channel, 2  6        24       42       60       78       97       114
+model, 2    6        24       42       60       78       96       114
 =========== ======== ======== ======== ======== ======== ======== ========
 
-Where they differ, the model reads one code higher. The fit reads each level after a hold of 200 ns, while the
-linearity bench holds its photons for 0.65 to 2 us before their conversion frames, and the held node creeps down
-by about 0.2 mV over the first microsecond after that (tt, code 112). Fitting the levels after a longer hold is
-the first thing to try if the margin is needed.
+The model's own crossing, where V + Voff(V) meets the reference table, lies 0.34 to 0.49 LSB from the nearest
+code edge at all 14 delays (worked out from the run's parameter file), so no model code here hangs on a small
+error. Two conversions of the channel differ from it.
+
+- Stage 2 at 15.06 ns reads 97 and the model 96. That conversion starts while stage 1 is charged for the next
+  photon, which arrives at edge 1 of the same frame, so the charge spans the pair's unpark at edge 4. A copy of the
+  agreement deck with only the photons of frames 10 to 12, moved to frames 0 to 2, read 97 again (``signoff sim``
+  from a scratch configuration, not kept). With the last photon moved to edge 40 it read 96. A charge at the start of the other stage's conversion moves its code, and
+  the model has no such coupling between the stages (schematic comparator on the extracted core, tt).
+- Stage 1 at 17.87 ns reads 115 and the model 114. The same copy of the deck read 114 for it, with the photon at
+  edge 1 or edge 40, so the channel's code there depends on frames further back. The model's crossing sits
+  0.43 LSB into code 114, so the channel's lies at least 0.57 LSB above it in that run.
+
+The run before the fit's rounds were laid out as above read 61 against the channel's 60 at 9.43 ns on both
+stages (``build/sim/ag-tt``, 30.0 CPU-minutes, commit a09cded), with the same channel codes, so that fit met the
+row with the same figure of 1 but four codes off instead of two.
+
+Of the 26.2 CPU-minutes, the fit took about 3 and the Verilator build a third of a minute, so the channel run took
+about 22.5 (load about 7). The channel wrote the same waveform file, byte for byte, in both runs. The earlier model
+bench ran the linearity bench's 2 us frames over 29.15 us instead and took 50.4 CPU-minutes (commit 2242837,
+earlier comparator).
+
+Planted fault
+-------------
+
+``tests/faults/pair_reference_width.patch`` leaves the reference-side input device of each preamplifier pair at
+40 um instead of 48 um. It is entered as the fault ``pair_reference_width`` with fails = "spec:dnl". The patch
+was applied with ``patch -p1`` to a copy of the tree at commit 269e513 (with its build folder, without
+build/sim), and ``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1 --samples 0`` was run there.
+
+=========================== ======== ======== ========
+figure                      tt       ss_cold  ff_hot
+=========================== ======== ======== ========
+dnl_lsb, present design     0.184    0.156    0.215
+dnl_lsb, with the fault     2.234    2.406    2.473
+Voff at code 60 (mV)        +0.80    +0.11    +1.82
+Voff at code 60, fault (mV) +8.49    +7.21    +10.68
+=========================== ======== ======== ========
+
+The pair's offset moves every code up by about two LSB, so codes 0 and 1 are never hit (DNL −1 on both
+stages) and code 127 takes 3.2 to 3.5 codes' share (DNL +2.2 to +2.5). The fit reads the shift as Voff and
+the bench runs to its end at every corner, so the fault fails the row and does not crash the bench.

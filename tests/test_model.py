@@ -192,3 +192,17 @@ def test_same_codes_fails_on_a_shifted_event():
     moved[3].event_ns += 0.01
     with pytest.raises(MeasurementError):
         model.same_codes(found, moved)
+
+
+def test_fit_rounds_as_the_channel_leaves_a_stage():
+    rounds = fit.plan()
+    assert [one.width_ns for one in rounds] == list(fit.WIDTHS_NS)
+    assert rounds[0].release_edge == fit.FIRST_RELEASE_EDGE
+    for before, after in zip(rounds, rounds[1:]):
+        assert after.release_edge - before.end_edge == fit.RESET_EDGES == 22
+    for one in rounds:
+        assert one.frame_edge - one.release_edge == 5 + fit.HOLD_EDGES
+        assert one.charge_start_ns > fit.edge_ns(one.release_edge)
+        assert one.unpark_ns - one.charge_end_ns > 32 * fit.CLK_NS
+    # the last conversion runs the reference to edge 137
+    assert rounds[-1].end_edge - rounds[-1].frame_edge == 138
