@@ -130,8 +130,9 @@ machine's 8 cores shared with other runs (load about 7). Of the 4.9 minutes at t
 runs of about 2 minutes each and a hold run of 6 s), the Verilator build 20 s, the 65,536 conversions in
 Verilator about 6 s on each of the two processes, and the Icarus check 2 s. With the whole test in Icarus, the
 bench took 8.6 CPU-minutes at tt (``build/sim/cd-tt``, on the merged design before these changes, load below 1),
-of which the conversions were about 3 minutes on each process. The same Verilator and Icarus runs gave identical
-codes for the first 4,000 photons of that run.
+of which the conversions were about 3 minutes on each process. Both parts of the tt run above were also run in
+Icarus by hand, with the same program, parameter file and photons (``vvp -n`` on ``pestac_model.vvp`` in its run
+folder, 2.7 CPU-minutes a part), and gave the same codes as Verilator for all 65,536 photons.
 
 Agreement with the channel
 --------------------------
