@@ -129,7 +129,7 @@ Each CPU figure is user plus system time from ``/usr/bin/time`` around the ``sig
 machine's 8 cores shared with other runs (load about 7). Of the 4.9 minutes at tt, the fit took about 4 (two stage
 runs of about 2 minutes each and a hold run of 6 s), the Verilator build 20 s, the 65,536 conversions in
 Verilator about 6 s on each of the two processes, and the Icarus check 2 s. With the whole test in Icarus, the
-bench took 8.6 CPU-minutes at tt (``build/sim/cd-tt``, on the merged design before these changes, load below 1),
+bench took 8.6 CPU-minutes at tt (``build/sim/cd-tt``, commit 2b075df, load below 1),
 of which the conversions were about 3 minutes on each process. Both parts of the tt run above were also run in
 Icarus by hand, with the same program, parameter file and photons (``vvp -n`` on ``pestac_model.vvp`` in its run
 folder, 2.7 CPU-minutes a part), and gave the same codes as Verilator for all 65,536 photons.
