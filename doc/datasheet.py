@@ -10,7 +10,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pestac import measure  # noqa: E402
+from pestac import measure, model  # noqa: E402
 from pestac.measure import MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -21,6 +21,7 @@ NOISE_TERMS = [("reset_stage_uv", "stage reset"), ("source_stage_uv", "stage sou
 
 CONVERSION = re.compile(r"^\* stage ([12]) event (\S+) ns delay (\S+) ns code (\d+) hit ([01])$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+AGREEMENT = re.compile(r"^\* stage ([12]) delay (\S+) ns channel (\d+) model (\d+)$")
 
 
 # Log readers
@@ -66,23 +67,33 @@ def residues(found, stage):
     return delays, codes - (slope * delays + offset)
 
 
-def dnl_table(text):
-    """DNL of each code of each stage from lines 'dnl STAGE CODE VALUE'; all 128 codes of both stages needed."""
-    table = {1: numpy.full(measure.CODES, numpy.nan), 2: numpy.full(measure.CODES, numpy.nan)}
+def agreement(text):
+    """(stage, delay in ns, channel code, model code) of each line of the model bench's log."""
+    found = []
     for line in text.splitlines():
-        if not line.startswith("dnl "):
+        if not line.startswith("* stage"):
             continue
-        parts = line.split()
-        try:
-            stage, code, value = int(parts[1]), int(parts[2]), float(parts[3])
-        except (IndexError, ValueError):
-            raise MeasurementError(f"unreadable DNL line: {line!r}") from None
-        if len(parts) != 4 or stage not in table or not 0 <= code < measure.CODES:
-            raise MeasurementError(f"unreadable DNL line: {line!r}")
-        table[stage][code] = value
-    for stage, values in table.items():
-        if numpy.isnan(values).any():
-            raise MeasurementError(f"stage {stage} lacks the DNL of {int(numpy.isnan(values).sum())} codes")
+        match = AGREEMENT.match(line.strip())
+        if not match:
+            raise MeasurementError(f"unreadable agreement line: {line!r}")
+        stage, delay, channel, fitted = match.groups()
+        found.append((int(stage), float(delay), int(channel), int(fitted)))
+    if not found:
+        raise MeasurementError("no agreement lines")
+    return found
+
+
+def density(texts):
+    """DNL of each code of each stage from the model bench logs of one code-density test."""
+    codes = {1: [], 2: []}
+    for text in texts:
+        for one in model.read_conversions(text):
+            codes[one.stage].append(one.code)
+    table = {}
+    for stage, found in codes.items():
+        if len(found) < measure.CODES:
+            raise MeasurementError(f"stage {stage} has {len(found)} conversions, fewer than its codes")
+        table[stage] = model.dnl(numpy.array(found), len(found) / measure.CODES)
     return table
 
 
@@ -97,18 +108,16 @@ def pyplot():
     return plt
 
 
-def plot_transfer(channel, model, out):
+def plot_transfer(pairs, out):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 4.2))
     line = numpy.linspace(0, 20, 2)
     axes.plot(line, line / measure.LSB_NS, color="#999999", lw=0.8, label="ideal, 156.25 ps LSB")
     for stage, marker in ((1, "o"), (2, "s")):
-        delays = [delay for one, delay, _ in channel if one == stage]
-        codes = [code for one, _, code in channel if one == stage]
-        axes.plot(delays, codes, marker, mfc="none", label=f"stage {stage}, transistors (extracted core)")
-        delays = [delay for one, delay, _ in model if one == stage]
-        codes = [code for one, _, code in model if one == stage]
-        axes.plot(delays, codes, "x" if stage == 1 else "+", color="black", label=f"stage {stage}, model")
+        picked = [(delay, channel, fitted) for one, delay, channel, fitted in pairs if one == stage]
+        delays, channel, fitted = zip(*picked)
+        axes.plot(delays, channel, marker, mfc="none", label=f"stage {stage}, transistors (extracted core)")
+        axes.plot(delays, fitted, "x" if stage == 1 else "+", color="black", label=f"stage {stage}, model")
     axes.set_xlabel("EVENT to falling STOP (ns)")
     axes.set_ylabel("code")
     axes.set_xlim(0, 20)
@@ -199,11 +208,11 @@ def main(argv=None):
     out = Path(args.out)
 
     linearity = {corner: conversions(log(args.run, "linearity", corner, "post.log")) for corner in CORNERS}
-    model_log = log(args.run, "model", "tt", "command.log")
-    plot_transfer(linearity["tt"], conversions(model_log.replace("* model stage", "* stage")), out / "datasheet_transfer.png")
+    plot_transfer(agreement(log(args.run, "model", "tt", "command.log")), out / "datasheet_transfer.png")
     plot_inl(linearity, out / "datasheet_inl.png")
-    density = {corner: dnl_table(log(args.run, "code_density", corner, "command.log")) for corner in CORNERS}
-    plot_dnl(density, out / "datasheet_dnl.png")
+    tests = {corner: density([log(args.run, "code_density", corner, f"density{part}.log") for part in range(model.DENSITY_SPLIT)])
+             for corner in CORNERS}
+    plot_dnl(tests, out / "datasheet_dnl.png")
     names = [name for name, _ in NOISE_TERMS] + ["stage_slope_uv_per_ps", "timing_noise_ps"]
     noise = {corner: figures(log(args.run, "noise", corner, "command.log"), names) for corner in CORNERS}
     plot_noise(noise, out / "datasheet_noise.png")

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
 import datasheet  # noqa: E402
+from pestac import measure  # noqa: E402
 from pestac.measure import MeasurementError  # noqa: E402
 
 LOG = """* stage 1 event 181.755 ns delay 1.0000 ns code 6 hit 1
@@ -49,20 +50,47 @@ def test_residues_of_a_line_and_a_bump():
         datasheet.residues(found, 2)
 
 
-def dnl_text(skip=None, extra=""):
-    lines = [f"dnl {stage} {code} {0.01 * code * (1 if stage == 1 else -1):.4f}"
-             for stage in (1, 2) for code in range(128) if (stage, code) != skip]
-    return "\n".join(lines) + "\n" + extra
+AGREEMENT = """fit_lsb_stage1_ps = 156.16
+* stage 1 delay 0.9956 ns channel 6 model 6
+* stage 2 delay 15.0582 ns channel 97 model 96
+agreement_lsb = 1
+"""
 
 
-def test_dnl_table_known():
-    table = datasheet.dnl_table(dnl_text())
-    assert table[1][100] == pytest.approx(1.0)
-    assert table[2][100] == pytest.approx(-1.0)
+def test_agreement_known():
+    assert datasheet.agreement(AGREEMENT) == [(1, 0.9956, 6, 6), (2, 15.0582, 97, 96)]
 
 
-@pytest.mark.parametrize("text", [dnl_text(skip=(2, 127)), dnl_text(extra="dnl 1 x 0.1\n"), dnl_text(extra="dnl 3 1 0.1\n"),
-                                  dnl_text(extra="dnl 1 128 0.1\n"), ""])
-def test_dnl_table_bad(text):
+@pytest.mark.parametrize("text", ["agreement_lsb = 1\n", "* stage 1 delay 0.99 ns channel 6\n",
+                                  "* stage 1 delay 0.99 ns model 6 channel 6\n"])
+def test_agreement_bad(text):
     with pytest.raises(MeasurementError):
-        datasheet.dnl_table(text)
+        datasheet.agreement(text)
+
+
+def density_log(codes_by_stage):
+    lines = [f"conversion {1000.0 * index:.1f} {stage} {measure.binary_to_gray(code)} 1"
+             for stage, codes in codes_by_stage.items() for index, code in enumerate(codes)]
+    return "\n".join(lines) + f"\nevents {len(lines)}\n"
+
+
+def test_density_known():
+    # two hits of every code, and code 5 with four hits in place of code 6's two on stage 2
+    fair = [code for code in range(128) for _ in range(2)]
+    skewed = [5 if code == 6 else code for code in fair]
+    table = datasheet.density([density_log({1: fair[:128]}), density_log({1: fair[128:], 2: skewed})])
+    assert numpy.allclose(table[1], 0)
+    assert table[2][5] == pytest.approx(1.0)
+    assert table[2][6] == pytest.approx(-1.0)
+    assert table[2][7] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("text", ["", "conversion 1.0 1 5 1\n", "conversion 1.0 1 five 1\nevents 1\n"])
+def test_density_bad(text):
+    with pytest.raises(MeasurementError):
+        datasheet.density([text])
+
+
+def test_density_needs_both_stages():
+    with pytest.raises(MeasurementError):
+        datasheet.density([density_log({1: list(range(128)) * 2})])
