@@ -61,14 +61,20 @@ def linearity():
     return times
 
 
-def agreement():
+# The model bench's channel run is split in three decks that run side by side. Each part holds whole pairs of
+# frames (stage 1, then stage 2, at one delay), and the pair at edge 1 comes last in its part, so no photon falls
+# in the power-up transient at the start of a deck.
+AGREEMENT_PARTS = [(0, 1), (2, 3), (4, 5, 6)]
+
+
+def agreement(pairs=range(7)):
     """The linearity bench's delays in the channel bench's 160-edge frames, stage 1 in the even frames. Holds run
     from 275 ns to 1 us, so every level has settled, as in the model's fit, before its conversion."""
     frame_ns, times = FRAME_NS["agreement"], []
-    for frame in range(14):
-        index = frame // 2
+    for place, index in enumerate(pairs):
         edge = 1 if index == 6 else 20 + 20 * index
-        times.append(photon_ns(frame, edge, LINEARITY_DELAYS_NS[index], frame_ns))
+        for frame in (2 * place, 2 * place + 1):
+            times.append(photon_ns(frame, edge, LINEARITY_DELAYS_NS[index], frame_ns))
     return times
 
 
@@ -78,8 +84,9 @@ def power():
 
 def main():
     folder = Path(__file__).parent
-    for name, times in (("channel", channel()), ("linearity", linearity()), ("power", power()),
-                        ("agreement", agreement())):
+    benches = [("channel", channel()), ("linearity", linearity()), ("power", power())]
+    benches += [(f"agreement_{part + 1}", agreement(pairs)) for part, pairs in enumerate(AGREEMENT_PARTS)]
+    for name, times in benches:
         text = f"* Photon triggers of the {name} bench, written by benches/stimulus.py\n{pwl(times)}\n"
         (folder / f"{name}_photons.spice").write_text(text)
 

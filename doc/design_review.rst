@@ -5,6 +5,8 @@ The plan was read before any design work, with the specification alone, by readi
 writing it. Each reading worked concrete cases through the plan (headroom, range, the logic's sequences, the
 benches' run time) and reported only faults that it could show with a failing case. The plan was fixed, and no
 limit was eased. A second reading of the plan later added the cases 11 and 12, again by reading alone.
+A later reading of the first cut and of the plan for corners, layout, model and logic, by reading alone, added
+cases 25 to 30, and case 31 was found with the model bench.
 
 The first cut was then read against its netlists and channel waveforms (cases 13 to 19), and the new
 comparator input structure got a review of its own, by a reading that had no part in it and was given the
@@ -60,7 +62,7 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - The ramp starts one count before GRAY 0, so the code is floor(delay/LSB), with a ±0.5 LSB offset budget
        at every corner.
-     - channel bench at 2 ns; the dnl row (code density of the model) is not built yet.
+     - channel bench at 2 ns; dnl row (code_density bench, code 0 and code 127 at three corners).
    * - 6
      - A photon within clock-to-Q plus setup of a falling STOP missed that edge and charged for 20 ns more,
        which zero-delay RTL cannot show.
@@ -213,3 +215,59 @@ covered" means that the part the case needs is not built, and the case stands in
        by about 75 mV, so the tail is 79 mV above saturation at ff_hot with 0 V on both inputs (schematic).
      - comparator bench (tail_margin_mv_least) at three corners and four crossings.
 
+   * - 25
+     - Once the ramp core has its layout, signoff simulates its extraction, so a planted fault that patches the
+       cap array's schematic is never simulated and the faults check fails. A fault in the reference stage
+       fails the same way.
+     - serious
+     - Circuit faults go in blocks that stay schematic: window_on_park1_only in the clock buffer and
+       pair_reference_width in the comparator. The layout fault source_unit_to_other_stage patches the layout
+       script and is built with ``make core``.
+     - the faults check of ``signoff run`` on signoff/pestac.toml and signoff/ramp_core.toml.
+   * - 26
+     - A slip in the reference stage that bends its ramp by 10 % moves model and channel together, because the
+       fit carries it into the model, so the agreement does not move and DNL moves by about 0.05 LSB. Such a
+       model fault would not be caught.
+     - serious
+     - The model's fault is a slip in a fitted block that stays schematic and moves the end codes (a comparator
+       slip that offsets its threshold by more than an LSB).
+     - dnl row under the fault pair_reference_width at tt, ss_cold and ff_hot (code_density bench).
+   * - 27
+     - The ±0.5 LSB (78 ps) offset budget was given whole both to the routed logic's CHARGE width and to the
+       analog channel. At ss, +0.45 LSB in each passes both checks and makes code 0 0.1 LSB wide (DNL -0.9),
+       while the dnl row runs the model on zero-delay RTL and passes.
+     - serious
+     - The 78 ps are split: routed logic 20 ps, gate drivers 15 ps, comparator 30 ps (0.75 mV), pedestals and
+       droop 13 ps.
+     - gate_level bench (CHARGE width minus delay at three corners, against 20 ps); gate_driver row of the
+       crossings configuration (±15 ps); comparator bench (comparator_error, open under case 20); channel
+       bench at 2 ns; dnl row.
+   * - 28
+     - The agreement bench runs the channel at seven delays on each stage plus the fit's block runs with the
+       extracted core, so one command reaches signoff's default 30-minute limit and times out.
+     - serious
+     - The model bench runs the seven delays in 160-edge frames, has ``minutes = 60``, and no fault reruns it.
+     - model bench in every CI run; doc/ci_time.rst.
+   * - 29
+     - A FRAME before edge 138 makes the converting stage the observer without its reset, so its start and
+       finish flip-flops stay set, the new photon is lost and the old voltage is converted with HIT high.
+     - moderate
+     - The new observer stays in reset to edge 16 whenever the ending frame gave it less than 16 edges of reset,
+       and its window opens there.
+     - logic bench, case "FRAME arriving early" (doc/logic.rst).
+   * - 30
+     - PMOS source followers on the held node lift the pair's input to 0.95 V or more, above a PMOS pair's
+       0.65 V ceiling at ss, -20 C, 1.7 V.
+     - moderate
+     - The followers drive an NMOS pair and latch (case 13).
+     - comparator bench at ss_cold and the four crossings with 0.05 and 0.56 V held (tail_margin_mv_least,
+       comparator_decisions).
+   * - 31
+     - A charge of the observing stage that spans the converting pair's unpark at edge 4 moves that
+       conversion's code. In the model bench at tt, stage 2 at 15.06 ns read 97 while stage 1 took a photon at
+       edge 1 of the same frame, and 96 with that photon moved to edge 40 (extracted core, schematic
+       comparator). The model has no coupling between the stages, so it reads 96 either way.
+     - minor
+     - None yet. The agreement row is met with it (1 LSB), and the linearity bench keeps its photon at edge 1,
+       so INL includes it.
+     - model bench (model_agreement); linearity bench.

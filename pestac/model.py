@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import math
 import os
 import subprocess
@@ -12,6 +13,17 @@ import numpy
 
 from pestac import decks, fit, measure
 from pestac.measure import MeasurementError
+
+
+def load_stimulus():
+    """benches/stimulus.py, which places the photons of the channel benches."""
+    spec = importlib.util.spec_from_file_location("stimulus", decks.ROOT / "benches/stimulus.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+stimulus = load_stimulus()
 
 CODES = 128
 LSB_NS = 20.0 / 128
@@ -35,6 +47,9 @@ CROSS_CHECK_PHOTONS = 256
 
 # Agreement with the channel: the linearity bench's delays in the channel bench's 160-edge frames
 AGREEMENT_DECK = "benches/agreement.spice"
+# Length of the first part, and the time after the last frame start at which the banks are read
+AGREEMENT_FIRST_STOP_US = 4.96
+AGREEMENT_READ_US = 0.96
 AGREEMENT_STOP_NS = 20.0
 AGREEMENT_FRAME_NS = 1000.0
 COSIM = "$ROOT/build/rtl/pestac_bench.vvp"
@@ -264,20 +279,28 @@ def agreement_lsb(channel, model):
     return worst
 
 
-def channel_deck(folder, leave_out):
-    """The agreement deck around the cells of $SIGNOFF_NETLIST, with the logic's program linked here.
+def channel_deck(folder, leave_out, part, pairs):
+    """One part of the agreement run around the cells of $SIGNOFF_NETLIST, with the logic's program linked here.
 
-    ngspice lowers the case of a path in d_cosim's sim_args, so the program is linked into the run folder.
+    benches/agreement.spice is the first part. The others take their own photons and run for their own frames,
+    two for each pair of delays and one more to convert the last photon. ngspice lowers the case of a path in
+    d_cosim's sim_args, so the program is linked into the run folder.
     """
     folder = Path(folder)
     program = folder / "pestac_bench.vvp"
     program.unlink(missing_ok=True)
     program.symlink_to(decks.ROOT / "build/rtl/pestac_bench.vvp")
     lines = decks.inline(decks.ROOT / AGREEMENT_DECK, leave_out, title=True)
-    text = "\n".join(lines).replace(COSIM, "./pestac_bench.vvp")
-    if "./pestac_bench.vvp" not in text:
-        raise MeasurementError(f"{AGREEMENT_DECK} no longer runs {COSIM}")
-    return "\n".join(["* Pestac model bench: the channel at the seven delays", *decks.header_lines(), text, ".end", ""])
+    text = "\n".join(lines)
+    photons = ["\n".join(decks.inline(decks.ROOT / f"benches/agreement_{one}_photons.spice")) for one in (1, part)]
+    changes = [(COSIM, "./pestac_bench.vvp"), (photons[0], photons[1]),
+               (f"tran 0.5n {AGREEMENT_FIRST_STOP_US:g}u", f"tran 0.5n {2 * len(pairs) + AGREEMENT_READ_US:g}u"),
+               ("wrdata agreement.dat", f"wrdata agreement_{part}.dat")]
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise MeasurementError(f"{AGREEMENT_DECK} no longer holds '{old[:60]}' once")
+        text = text.replace(old, new)
+    return "\n".join([f"* Pestac model bench: the channel at the delays of part {part}", *decks.header_lines(), text, ".end", ""])
 
 
 def fitted(folder, vdd):
@@ -290,29 +313,41 @@ def fitted(folder, vdd):
 
 
 def agreement(folder, vdd, minutes):
-    """The channel runs beside the fit, which takes one thread at a time, so the bench needs two."""
+    """The channel's parts run side by side and beside the fit, which takes one thread at a time."""
     folder = Path(folder)
     leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
-    channel = decks.start(folder, "channel", channel_deck(folder, leave_out))
+    parts = list(enumerate(stimulus.AGREEMENT_PARTS, start=1))
+    channels = [decks.start(folder, f"channel_{part}", channel_deck(folder, leave_out, part, pairs)) for part, pairs in parts]
     try:
         _, parameters_path = fitted(folder, vdd)
-        decks.finish(channel, minutes)
+        for channel in channels:
+            decks.finish(channel, minutes)
     finally:
-        if channel[2].poll() is None:
-            channel[2].kill()
-            channel[2].wait()
-    found = measure.conversions(measure.read_wrdata(folder / "agreement.dat"), vdd)
-    picked = [measure.nearest(found, stage, delay, tolerance_ns=0.5) for stage in (1, 2) for delay in measure.LINEARITY_DELAYS_NS]
-    events = [one.event_ns for one in sorted(picked, key=lambda one: one.event_ns)]
-    (model,) = simulate(folder, build_verilated(folder), parameters_path,
-                        [("agreement", events, AGREEMENT_STOP_NS, AGREEMENT_FRAME_NS)])
-    (checked,) = simulate(folder, build(folder), parameters_path,
-                          [("agreement_icarus", events, AGREEMENT_STOP_NS, AGREEMENT_FRAME_NS)])
-    same_codes(checked, model)
-    for one in sorted(picked, key=lambda one: (one.stage, one.delay_ns)):
-        other = next(other for other in model if abs(other.event_ns - one.event_ns) <= 0.002)
-        print(f"* stage {one.stage} delay {one.delay_ns:.4f} ns channel {one.code} model {other.code}")
-    return agreement_lsb(picked, model)
+        for channel in channels:
+            if channel[2].poll() is None:
+                channel[2].kill()
+                channel[2].wait()
+
+    picked, runs = {}, []
+    for part, pairs in parts:
+        found = measure.conversions(measure.read_wrdata(folder / f"agreement_{part}.dat"), vdd)
+        delays = [measure.LINEARITY_DELAYS_NS[index] for index in pairs]
+        picked[part] = [measure.nearest(found, stage, delay, tolerance_ns=0.5) for stage in (1, 2) for delay in delays]
+        events = [one.event_ns for one in sorted(picked[part], key=lambda one: one.event_ns)]
+        runs.append((f"agreement_{part}", events, AGREEMENT_STOP_NS, AGREEMENT_FRAME_NS))
+    models = simulate(folder, build_verilated(folder), parameters_path, runs)
+    checks = simulate(folder, build(folder), parameters_path, [(f"{name}_icarus", *rest) for name, *rest in runs])
+
+    worst, lines = 0, []
+    for (part, _), model, checked in zip(parts, models, checks):
+        same_codes(checked, model)
+        worst = max(worst, agreement_lsb(picked[part], model))
+        for one in picked[part]:
+            other = next(other for other in model if abs(other.event_ns - one.event_ns) <= 0.002)
+            lines.append((one.stage, one.delay_ns, f"* stage {one.stage} delay {one.delay_ns:.4f} ns channel {one.code} model {other.code}"))
+    for _, _, line in sorted(lines):
+        print(line)
+    return worst
 
 
 def main(argv=None):
