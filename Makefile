@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RESULTS := results
 
-.PHONY: typ corners mc test pytest signoff core model model-agreement flow datasheet clean
+.PHONY: typ corners mc test pytest signoff core model model-agreement flow gate-level datasheet clean
 
 # Sweep record
 # A sweep's printed lines and signoff's table go to $(RESULTS)/NAME.md whether it passes or fails, and make
@@ -66,6 +66,11 @@ signoff: rtl core build/.python-ready
 flow:
 	$(PYTHON) flow/run_flow.py build/flow/make
 	$(PYTHON) -m pestac.flow_report build/flow/make
+
+# Routed logic in Icarus with the flow's delays at three corners, around the model with nominal parameters,
+# and the stop flip-flops' aperture from OpenSTA. The bench runs the flow itself, about 6 minutes.
+gate-level: build/.python-ready
+	$(call record,gate-level,build/sim/gate-level,$(SIGNOFF) sim signoff/pestac.toml gate_level --corner tt -j 1 --out build/sim/gate-level)
 
 # Real-number model: fit at typical and its code-density test. The fitted parameters are left in
 # build/sim/model/spec/code_density/tt/model_parameters.txt.

@@ -26,7 +26,7 @@ export PLACE_DENSITY = 0.55
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT = 100
 
 # Repair after the tree

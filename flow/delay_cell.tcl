@@ -1,8 +1,10 @@
-# Delay line stages
-# The RTL stage is a plain wire, so every stage becomes one kit buffer (flow/pestac_buffer.v) before
-# synthesis, and keep.tcl stops OpenROAD from touching it. The taps lose their keep, because Yosys
+# Kept timing cells
+# The RTL timing modules are plain logic, so each becomes its kit cells (flow/pestac_cells.v) before
+# synthesis, and keep.tcl stops OpenROAD from touching them. The taps lose their keep, because Yosys
 # would otherwise put an extra buffer between each line and its input.
-chtype -set pestac_buffer {t:pestac_buffer$*}
-read_verilog -overwrite $::env(PESTAC_ROOT)/flow/pestac_buffer.v
+foreach module {pestac_buffer pestac_wide_buffer pestac_flop pestac_inverter pestac_charge_gate} {
+  chtype -set $module "t:$module\$*"
+}
+read_verilog -overwrite $::env(PESTAC_ROOT)/flow/pestac_cells.v
 setattr -unset keep {pestac_delay$*/w:tap}
 hierarchy -check -top $::env(DESIGN_NAME)

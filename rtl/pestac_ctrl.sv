@@ -5,12 +5,11 @@
 // first high comparator decision is banked. Edge n is the n-th CLK rising edge
 // after the one that samples FRAME high, which is edge 0.
 //
-// A replica flip-flop must hold the centre of the stop flip-flop's aperture
-// within 20 ps of the falling STOP at every corner, since a photon caught in
-// the aperture after a falling STOP is taken as before it and reads code 0
-// instead of 127. The routed CHARGE width minus the EVENT-to-STOP delay must
-// stay within the routed logic's 20 ps share of the offset budget through
-// matched cells. Neither shows in zero-delay RTL simulation.
+// A photon flip-flop marks the first armed EVENT and a replica of it rises at
+// every falling STOP, through matched lines, so the stop flip-flop that the
+// replica clocks samples the mark at the falling STOP itself. CHARGE rises one
+// clock-to-Q after the mark and falls one clock-to-Q after the replica. None of
+// this timing shows in zero-delay RTL simulation.
 module pestac_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -53,17 +52,23 @@ module pestac_ctrl (
   logic       banked;
 
   logic [1:0] armed;
-  logic [1:0] armed_late;
   logic [1:0] stage_reset;
   logic [1:0] park;
   logic [1:0] hit;
   logic [1:0][6:0] code;
 
+  logic [1:0] photon;
   logic [1:0] mark;
   logic [1:0] start;
   logic [1:0] finish;
+  logic [1:0] charge;
   logic       event_late;
+  logic       stop_clock;
   logic       stop_late;
+  logic       replica;
+  logic       replica_clear;
+  logic       replica_copy;
+  logic       rearm;
 
   // Edge counter and stage select
   assign edge_next     = frame ? 9'd0 :
@@ -151,37 +156,55 @@ module pestac_ctrl (
   end
 
   // Photon and stop timing
-  pestac_delay event_delay (.in(\event ), .out(event_late));
-  pestac_delay stop_delay  (.in(stop),  .out(stop_late));
+  pestac_delay    event_delay (.in(\event ), .out(event_late));
+  pestac_inverter stop_invert (.in(stop), .out(stop_clock));
+  pestac_delay    stop_delay  (.in(stop_clock), .out(stop_late));
+
+  // Replica of the photon flip-flops
+  // The rising STOP sets rearm, which clears the replica, whose low output
+  // clears rearm again. A clear released by STOP itself would race the
+  // replica's own clock edge.
+  assign replica_clear = rearm | !rst_n;
+
+  pestac_flop replica_flop (.clock(stop_late), .clear_n(!replica_clear), .d(1'b1), .q(replica));
+
+  // The replica drives two flip-flop pins and one buffer, as a photon
+  // flip-flop does. Everything else hangs behind that buffer.
+  pestac_wide_buffer replica_load (.in(replica), .out(replica_copy));
+
+  always_ff @(negedge stop_clock or negedge replica_copy) begin
+    if (!replica_copy)
+      rearm <= 1'b0;
+    else
+      rearm <= 1'b1;
+  end
 
   for (genvar k = 0; k < 2; k++) begin : stage
-    pestac_delay armed_delay (.in(armed[k]), .out(armed_late[k]));
+    pestac_flop photon_flop (.clock(event_late), .clear_n(!stage_reset[k]), .d(mark[k] | armed[k]),
+                             .q(photon[k]));
 
-    always_ff @(posedge \event  or posedge stage_reset[k]) begin
-      if (stage_reset[k])
-        mark[k] <= 1'b0;
-      else
-        mark[k] <= mark[k] | armed[k];
-    end
+    pestac_buffer photon_load (.in(photon[k]), .out(mark[k]));
 
-    always_ff @(posedge event_late or posedge stage_reset[k]) begin
+    always_ff @(posedge photon[k] or posedge stage_reset[k]) begin
       if (stage_reset[k])
         start[k] <= 1'b0;
       else
-        start[k] <= start[k] | armed_late[k];
+        start[k] <= 1'b1;
     end
 
-    always_ff @(negedge stop_late or posedge stage_reset[k]) begin
+    always_ff @(posedge replica or posedge stage_reset[k]) begin
       if (stage_reset[k])
         finish[k] <= 1'b0;
       else
-        finish[k] <= mark[k];
+        finish[k] <= photon[k];
     end
+
+    pestac_charge_gate gate (.start(start[k]), .finish(finish[k]), .charge(charge[k]));
   end
 
   // Outputs
-  assign charge1 = start[0] & ~finish[0];
-  assign charge2 = start[1] & ~finish[1];
+  assign charge1 = charge[0];
+  assign charge2 = charge[1];
   assign reset1  = stage_reset[0];
   assign reset2  = stage_reset[1];
   assign park1   = park[0];

@@ -29,3 +29,57 @@ module pestac_buffer (
   assign out = in;
 
 endmodule
+
+// Buffer of a larger kit cell, kept by the flow
+(* keep_hierarchy *)
+module pestac_wide_buffer (
+  input  logic in,
+  output logic out
+);
+
+  assign out = in;
+
+endmodule
+
+// Photon flip-flop and its replica, kept as one kit cell of strong drive
+(* keep_hierarchy *)
+module pestac_flop (
+  input  logic clock,
+  input  logic clear_n,
+  input  logic d,
+  output logic q
+);
+
+  always_ff @(posedge clock or negedge clear_n) begin
+    if (!clear_n)
+      q <= 1'b0;
+    else
+      q <= d;
+  end
+
+endmodule
+
+// STOP inverter, one kept kit cell
+(* keep_hierarchy *)
+module pestac_inverter (
+  input  logic in,
+  output logic out
+);
+
+  assign out = ~in;
+
+endmodule
+
+// CHARGE gate, START and not FINISH
+// The flow builds it from kept kit cells chosen so that START and FINISH
+// reach CHARGE in the same time at every corner.
+(* keep_hierarchy *)
+module pestac_charge_gate (
+  input  logic start,
+  input  logic finish,
+  output logic charge
+);
+
+  assign charge = start & ~finish;
+
+endmodule
