@@ -9,15 +9,15 @@ module pestac_buffer (
 
 endmodule
 
-// The replica's load buffer is larger than a photon flip-flop's, whose net runs further. With it the
-// replica's clock-to-Q came within a few ps of the photon flip-flops' in OpenSTA on the routed design.
+// The replica's load buffer is a size larger than a photon flip-flop's, to make up for the photon
+// nets' greater length. It was chosen in OpenSTA on the routed design at ss, tt and ff.
 (* keep_hierarchy *)
 module pestac_wide_buffer (
   input  in,
   output out
 );
 
-  (* keep *) sky130_fd_sc_hd__buf_6 cell (.A(in), .X(out));
+  (* keep *) sky130_fd_sc_hd__buf_4 cell (.A(in), .X(out));
 
 endmodule
 
@@ -41,8 +41,8 @@ module pestac_inverter (
   output out
 );
 
-  // The cell sets where the stop flip-flops sample. With this slow inverter the centre of their
-  // aperture came within 12 ps of the falling STOP at the pins at ss, tt and ff in OpenSTA.
+  // The cell sets where the stop flip-flops sample against the falling STOP. This slow inverter was
+  // chosen in OpenSTA on the routed design at ss, tt and ff.
   (* keep *) sky130_fd_sc_hd__clkinvlp_2 cell (.A(in), .Y(out));
 
 endmodule
@@ -59,8 +59,7 @@ module pestac_charge_gate (
   wire charge_low;
 
   // A buffer on START against an inverter on FINISH makes up for the NAND's unequal edges and for
-  // the replica's inverter. These sizes matched the two edges of CHARGE within 2 ps at ss, tt and ff
-  // in OpenSTA, from pin to pin.
+  // the replica's inverter. The sizes were chosen in OpenSTA on the routed design at ss, tt and ff.
   (* keep *) sky130_fd_sc_hd__buf_2   start_buffer  (.A(start), .X(start_late));
   (* keep *) sky130_fd_sc_hd__inv_2   finish_invert (.A(finish), .Y(finish_low));
   (* keep *) sky130_fd_sc_hd__nand2_1 gate          (.A(start_late), .B(finish_low), .Y(charge_low));

@@ -319,13 +319,9 @@ def corner_run(run, corner, folder, program, parameters, events):
                    folder / f"sta_{corner}.log", env=env)
     if not sdf.is_file():
         raise GateLevelError(f"OpenSTA wrote no {sdf}")
-    # Icarus takes D at the clock edge, where the kit's flip-flop decides at the centre of its setup-hold
-    # window, up to about 0.1 ns earlier. Each stop flip-flop's D is moved by that much, so that a
-    # photon near a falling STOP converts as the aperture that OpenSTA gives.
     text = sdf.read_text()
-    shifts = sampling_shifts(text)
     renamed = folder / f"pestac_ctrl_{corner}_icarus.sdf"
-    renamed.write_text(icarus_sdf(shift_data(text, shifts)))
+    renamed.write_text(sampled_sdf(icarus_sdf(text), sampling_shifts(text)))
     centres = parse_aperture(sta)
 
     log = folder / f"icarus_{corner}.log"
@@ -364,7 +360,26 @@ def icarus_netlist(text):
     clashes = [name for name, raws in names.items() if len(raws) > 1]
     if clashes:
         raise GateLevelError(f"escaped names clash as {clashes[0]}")
-    return text
+    # Sampling instant of the stop flip-flops
+    # Icarus takes D at the clock edge, where the kit's flip-flop decides at the centre of its setup-hold
+    # window, up to about 0.1 ns earlier. Each stop flip-flop's D therefore passes a buffer whose delay
+    # is that offset (sampling_cells), so that a photon near a falling STOP converts as the aperture
+    # that OpenSTA gives. Icarus leaves the SDF's wire delays into D unused, so a buffer it is.
+    buffers = []
+
+    def sampled(match):
+        stage = match.group(2)
+        buffers.append(f" sky130_fd_sc_hd__buf_1 x_sampling_{stage} (.A({match.group(3)}), "
+                       f".X(x_sampling_data_{stage}));\n")
+        return f"wire x_sampling_data_{stage};\n {match.group(1)}(.D(x_sampling_data_{stage})"
+
+    text = re.sub(r"(sky130_fd_sc_hd__dfrtp_\w+ x_finish_(\d)___\S*\s+)\(\.D\((\S+) \)", sampled, text)
+    if len(buffers) != 2:
+        raise GateLevelError(f"the netlist has {len(buffers)} stop flip-flops, not two")
+    text = text.replace("endmodule", "".join(buffers) + "endmodule", 1)
+
+    # Icarus scales the SDF's wire delays by the timescale of the module that holds the wires.
+    return "`timescale 1ns/1ps\n" + text
 
 
 def icarus_sdf(text):
@@ -377,6 +392,10 @@ def icarus_sdf(text):
 
     text = re.sub(r"\(INSTANCE ([^()\s]+)\)", instance, text)
     text = re.sub(r"\(INTERCONNECT ([^()\s]+) ([^()\s]+)", interconnect, text)
+
+    # The bench drives the input pins with steps, and OpenSTA's delay from an input port is that of the
+    # driving cell that stands for the source, so it is left out and every time counts from the pins.
+    text = re.sub(r"^\s*\(INTERCONNECT [^()\s/]+ [^()]*(?:\([^()]*\)\s*)+\)\n", "", text, flags=re.M)
 
     # Icarus has no timing checks, and reads no operating point without a typical value.
     text = re.sub(r"^\s*\((VOLTAGE|PROCESS|TEMPERATURE) [^()]*\)\n", "", text, flags=re.M)
@@ -402,22 +421,25 @@ def sampling_shifts(text):
     return shifts
 
 
-def shift_data(text, shifts):
-    """The SDF with each stop flip-flop's D input later by its shift."""
-    moved = []
+def sampled_sdf(text, shifts):
+    """An SDF from icarus_sdf with each stop flip-flop's D behind its sampling buffer."""
+    # The wire into D now ends at the buffer, and holds a fraction of a ps.
+    text, count = re.subn(r"^\s*\(INTERCONNECT \S+ x_finish_\d___\S*/D (?:\([^()]*\)\s*)+\)\n", "", text, flags=re.M)
+    text = text.rstrip()
+    if count != 2 or not text.endswith(")"):
+        raise GateLevelError("the SDF does not reach each stop flip-flop's D once, or does not close")
+    return text[:-1] + sampling_cells(shifts) + ")\n"
 
-    def later(match):
-        instance = match.group(2).rsplit("/", 1)[0]
-        if match.group(2).rsplit("/", 1)[-1] != "D" or instance not in shifts:
-            return match.group(0)
-        moved.append(instance)
-        values = re.sub(r"-?\d+\.\d+", lambda value: f"{float(value.group(0)) + shifts[instance]:.4f}", match.group(3))
-        return match.group(1) + match.group(2) + values
 
-    text = re.sub(r"(\(INTERCONNECT [^()\s]+ )([^()\s]+)((?: \([^()]*\))+)", later, text)
-    if sorted(moved) != sorted(shifts):
-        raise GateLevelError("the SDF does not reach each stop flip-flop's D exactly once")
-    return text
+def sampling_cells(shifts):
+    """SDF cells of the buffers that icarus_netlist puts before each stop flip-flop's D."""
+    cells = []
+    for instance, shift in sorted(shifts.items()):
+        stage = re.search(r"\d", instance).group(0)
+        value = f"({shift:.4f}:{shift:.4f}:{shift:.4f})"
+        cells.append(f' (CELL\n  (CELLTYPE "sky130_fd_sc_hd__buf_1")\n  (INSTANCE x_sampling_{stage})\n'
+                     f"  (DELAY\n   (ABSOLUTE\n    (IOPATH A X {value} {value})\n   )\n  )\n )\n")
+    return "".join(cells)
 
 
 def drop_blocks(text, keyword):

@@ -146,8 +146,11 @@ def test_no_aperture_fails():
 def test_netlist_names():
     netlist = ("module pestac_ctrl (event,\n    stop);\n input event;\n"
                " sky130_fd_sc_hd__buf_2 \\event_delay.chain[0].buffer/cell  (.A(event),\n"
-               "    .X(\\event_delay.tap[1] ));\nendmodule\n")
+               "    .X(\\event_delay.tap[1] ));\n"
+               " sky130_fd_sc_hd__dfrtp_1 \\finish[0]$_DFF_PP0_  (.D(\\photon[0] ),\n    .CLK(replica));\n"
+               " sky130_fd_sc_hd__dfrtp_1 \\finish[1]$_DFF_PP0_  (.D(\\photon[1] ),\n    .CLK(replica));\nendmodule\n")
     text = gate_level.icarus_netlist(netlist)
+    assert text.startswith("`timescale 1ns/1ps\n")
     assert "input \\event ;" in text and "(.A(\\event )" in text
     assert "x_event_delay_chain_0__buffer_cell  (" in text and "x_event_delay_tap_1_ )" in text
     with pytest.raises(GateLevelError):
@@ -157,13 +160,17 @@ def test_netlist_names():
 def test_sdf_names():
     sdf = ("(DELAYFILE\n (VOLTAGE 1.600::1.600)\n (CELL\n  (CELLTYPE \"pestac_ctrl\")\n  (INSTANCE)\n  (DELAY\n   (ABSOLUTE\n"
            "    (INTERCONNECT event event_delay\\.chain\\[0\\]\\.buffer\\/cell/A (0.01:0.01:0.01))\n"
-           "    (INTERCONNECT gray[6] hold76/A (0.02:0.02:0.02))\n   )\n  )\n )\n"
+           "    (INTERCONNECT gray[6] hold76/A (0.02:0.02:0.02))\n"
+           "    (INTERCONNECT photon\\[0\\]\\$_DFF_PP0_/Q finish\\[0\\]\\$_DFF_PP0_/D (0.03:0.03:0.03) (0.04:0.04:0.04))\n"
+           "    (INTERCONNECT stage\\[0\\]\\.gate\\/drive/Y charge1 (0.05:0.05:0.05))\n   )\n  )\n )\n"
            " (CELL\n  (CELLTYPE \"sky130_fd_sc_hd__dfrtp_1\")\n  (INSTANCE finish\\[0\\]\\$_DFF_PP0_)\n"
            "  (DELAY\n   (ABSOLUTE\n    (IOPATH CLK Q (0.6:0.6:0.6) (0.7:0.7:0.7))\n   )\n  )\n"
            "  (TIMINGCHECK\n    (SETUP (posedge D) (posedge CLK) (0.1:0.1:0.1))\n  )\n )\n)\n")
     text = gate_level.icarus_sdf(sdf)
-    assert "(INTERCONNECT event x_event_delay_chain_0__buffer_cell/A " in text
-    assert "(INTERCONNECT gray[6] hold76/A " in text
+    # Wires from input ports carry the stand-in source's delay and are dropped.
+    assert "(INTERCONNECT event " not in text and "(INTERCONNECT gray[6] " not in text
+    assert "(INTERCONNECT x_photon_0___DFF_PP0_/Q x_finish_0___DFF_PP0_/D (0.03:0.03:0.03) (0.04:0.04:0.04))" in text
+    assert "(INTERCONNECT x_stage_0__gate_drive/Y charge1 (0.05:0.05:0.05))" in text
     assert "(INSTANCE x_finish_0___DFF_PP0_)" in text
     assert "TIMINGCHECK" not in text and "VOLTAGE" not in text and "(IOPATH CLK Q" in text
     assert text.count("(") == text.count(")")
@@ -191,10 +198,9 @@ def test_known_sampling_shifts():
     # finish[0]: (0.14 - -0.08) / 2 = 0.11 ns, finish[1]: (0.04 - 0.02) / 2 = 0.01 ns
     shifts = gate_level.sampling_shifts(STOP_SDF)
     assert shifts == {"finish\\[0\\]\\$_DFF_PP0_": pytest.approx(0.11), "finish\\[1\\]\\$_DFF_PP0_": pytest.approx(0.01)}
-    text = gate_level.shift_data(STOP_SDF, shifts)
-    assert "finish\\[0\\]\\$_DFF_PP0_/D (0.1102:0.1102:0.1102) (0.1102:0.1102:0.1102))" in text
-    assert "finish\\[1\\]\\$_DFF_PP0_/D (0.0101:0.0101:0.0101) (0.0101:0.0101:0.0101))" in text
-    assert "finish\\[0\\]\\$_DFF_PP0_/CLK (0.0000:0.0000:0.0000)" in text
+    cells = gate_level.sampling_cells(shifts)
+    assert "(INSTANCE x_sampling_0)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.1100:0.1100:0.1100) (0.1100:0.1100:0.1100))" in cells
+    assert "(INSTANCE x_sampling_1)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.0100:0.0100:0.0100) (0.0100:0.0100:0.0100))" in cells
 
 
 @pytest.mark.parametrize("damage", [
@@ -206,8 +212,13 @@ def test_missing_stop_checks_fail(damage):
         gate_level.sampling_shifts(STOP_SDF.replace(*damage))
 
 
-def test_stop_flop_without_data_net_fails():
-    shifts = gate_level.sampling_shifts(STOP_SDF)
-    damaged = STOP_SDF.replace("finish\\[1\\]\\$_DFF_PP0_/D (0.0001", "finish\\[1\\]\\$_DFF_PP0_/RESET_B (0.0001")
+def test_stop_flops_sample_through_a_buffer():
+    netlist = ("module pestac_ctrl (event);\n input event;\n"
+               " sky130_fd_sc_hd__dfrtp_1 \\finish[0]$_DFF_PP0_  (.D(\\photon[0] ),\n    .CLK(replica));\n"
+               " sky130_fd_sc_hd__dfrtp_1 \\finish[1]$_DFF_PP0_  (.D(\\photon[1] ),\n    .CLK(replica));\nendmodule\n")
+    text = gate_level.icarus_netlist(netlist)
+    assert "x_finish_0___DFF_PP0_  (.D(x_sampling_data_0)," in text
+    assert "sky130_fd_sc_hd__buf_1 x_sampling_1 (.A(x_photon_1_), .X(x_sampling_data_1));" in text
+    assert text.index("wire x_sampling_data_0;") < text.index("(.D(x_sampling_data_0)")
     with pytest.raises(GateLevelError):
-        gate_level.shift_data(damaged, shifts)
+        gate_level.icarus_netlist(netlist.replace("\\finish[1]", "\\other[1]"))
