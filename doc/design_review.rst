@@ -67,7 +67,9 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - The stop flip-flop samples an undelayed photon mark on a delayed STOP, and CHARGE rises on an equally
        delayed EVENT.
-     - not yet covered: the gate-level run of the routed logic (0.05, 0.1 and 0.3 ns) needs the flow.
+     - gate_level bench: photons 0.05, 0.1, 0.2 and 0.3 ns before a falling STOP on both stages, routed
+       logic in Icarus with the flow's SDF at slow, typical and fast (gate_level_codes), described in
+       "Gate-level run of the conversion control".
    * - 7
      - The pair of the stage that had just started observing stayed on VREF during edges 0 to 7, so an early
        photon read 1 to 2.6 LSB apart from a later one.
@@ -98,7 +100,9 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - The excess of the STOP delay over clock-to-Q plus setup is held between 0 and 78 ps at every corner by a
        replica flip-flop, and the gate-level run adds 19.7 to 19.9 ns with a 20 ns STOP.
-     - not yet covered: the rule is in the description of the control logic; the gate-level run needs the flow.
+     - gate_level bench: photons 0.1, 0.2 and 0.3 ns after a falling STOP (19.9, 19.8 and 19.7 ns) at three
+       corners (gate_level_codes), and the centre of the stop flip-flops' aperture from OpenSTA on the
+       routed design within 20 ps of the falling STOP at slow and fast (gate_level_aperture).
    * - 12
      - CHARGE rises and falls through different cells and wires of the routed logic. A falling path 0.3 ns
        faster at ss makes every charge 0.3 ns short, so code 0 is 2.9 LSB wide, yet the DNL row (model on
@@ -106,7 +110,8 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - Both paths are built from matched cells that the flow keeps, and the gate-level run measures CHARGE
        width minus delay at slow, typical and fast corners against the 78 ps offset budget.
-     - not yet covered: needs the routed logic and its gate-level run.
+     - gate_level bench: CHARGE width minus delay of both stages at seven delays, slow, typical and fast,
+       within the routed logic's 20 ps share (gate_level_charge_width).
    * - 13
      - While a stage charged, its PMOS pair was parked and the held device carried the whole tail. At unpark the
        common source and the wells fell with VREF, the held node dropped 50 to 77 mV and was still 9 to 13 mV
