@@ -181,3 +181,34 @@ these: ``signoff sim signoff/pestac.toml flow --corner tt -j 1`` took 4.4 to 4.6
 A run of ``.ci/run`` in a fresh clone of commit 0b6b498, with the flow bench in and the extracted core, took
 79 minutes (07:59:51 to 09:18:46 on the machine's clock, 4,735 s), while one other worker ran a model bench on
 two cores beside it. The channel configuration's rows took 3,775 s of that and its two planted faults 551 s.
+
+Model, logic and gate-level benches
+-----------------------------------
+
+The model and the routed logic's benches add these runs to the channel configuration. Figures are user plus
+system time around one ``signoff sim ... -j 1`` on the machine's shared cores (load about 7).
+
+=============== ========= ==== =========== ============================================================
+bench           corner    runs CPU-minutes command
+                               each
+=============== ========= ==== =========== ============================================================
+code_density    3 corners 3    4.9 to 5.0  ``signoff sim signoff/pestac.toml code_density --corner CORNER``
+model           tt        1    27.5        ``... model --corner tt`` (three channel parts and the fit)
+logic           none      1    0.1         ``... logic``
+gate_level      none      1    about 7     ``... gate_level`` (its own flow, then three corners)
+=============== ========= ==== =========== ============================================================
+
+signoff starts the runs of a configuration in the order of its rows, and the model rows come after the 30
+mismatch samples, so the model bench starts when most of the work is done and its length adds straight to
+the wall time. Its channel run was first one deck of 14.96 us (22.5 CPU-minutes of its 26.2, 23.7 minutes of
+wall time). It is now three decks side by side, one for each group of delay pairs, each with its own start-up
+and conversion frame: 16.88 us in all, 27.5 CPU-minutes and 10.8 minutes of wall time for the whole bench
+(``signoff sim signoff/pestac.toml model --corner tt -j 1 --samples 0 --out build/sim/ag3-tt``). The codes
+and the agreement are the same as with one deck (1 LSB, stage 1 at 17.87 ns and stage 2 at 15.06 ns one code
+apart). The code-density test runs the model in Verilator, with its first photons checked in Icarus, which took
+it from 8.6 to about 5 CPU-minutes a corner (doc/model.rst). The planted dnl fault runs code_density again at
+the three corners, and no fault reruns the model bench.
+
+The crossings and ramp core configurations take about 7 minutes with 8 jobs and leave most cores idle while
+the channel configuration's faults run. ``make signoff`` therefore runs them on one job each beside the
+channel configuration and prints their logs after it.

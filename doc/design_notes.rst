@@ -90,6 +90,36 @@ Kept cells left unpowered
    supply connections when the power grid was built. The mark is lifted for that step and set again after
    it (flow/unkeep.tcl, flow/keep.tcl).
 
+Stop aperture and CHARGE width out of budget after routing
+   The first gate-level runs of the routed logic put the centre of the stop flip-flop's aperture 173 ps after
+   the falling STOP at the slow corner and 50 ps at the fast one, and CHARGE width minus delay at +78 ps at
+   slow, against 20 ps each. The stop flip-flop sampled an undelayed mark on a delayed STOP, so the two paths
+   shared no cells. A photon flip-flop and a replica of it that rises at every falling STOP now come out of
+   identical flip-flops behind matched lines, the stop flip-flop samples on the replica's edge, and a kept
+   CHARGE gate matches the two edges. The cells were sized with OpenSTA on the routed design
+   (doc/gate_level.rst). A later change of the replica's load buffer alone moved the width error at slow by
+   40 ps after the flow placed the logic again, so the margins move with placement and the gate_level bench
+   runs its own flow in every CI run.
+
+FRAME later in the benches than the constraints allow
+   The channel benches and the model's benches change FRAME 3.125 ns after a rising CLK, while
+   flow/constraint.sdc allows clocked inputs 2 ns. Zero-delay RTL in d_cosim does not mind, but the routed
+   logic at the slow corner took such a FRAME at the edge counter and not at the stage resets. The gate-level
+   bench drives FRAME 1 ns after CLK, and the datasheet states the 2 ns. Constraining FRAME to 3.2 ns missed
+   setup by 0.096 ns on the edge counter's decode, so the constraint stays.
+
+CHARGE_REF's delay after CLK offsets the codes
+   The gate-level run at the slow corner reads 127 for photons 0.2 ns after a falling STOP (19.8 ns) against
+   126. The routed CHARGE_REF rises 1.78 ns after CLK at the slow corner, 0.98 ns at typical and 0.65 ns at
+   fast (OpenSTA on the routed design: clock tree, dfrtp_1 and output buffer). The reference ramp, forty
+   times slower than a stage, then starts that much late, which is 45 ps of stage time or 0.28 LSB at slow.
+   The transistor benches run the logic in d_cosim with no delay, so they do not show it. One attempt: a
+   1.35 ns output constraint on CHARGE_REF brought its rise to 1.56 ns at slow, but the flow placed the logic
+   again, CHARGE width minus delay at slow moved from +12.4 to +22.4 ps (missed), and the codes still missed
+   (0.1 ns read 1, 19.8 ns read 127), so the constraint was taken back. The ramp must start on a path that
+   the comparator's strobes share, for example CHARGE_REF retimed by the clock buffer that makes the
+   strobes. That changes the analog blocks and is open.
+
 Comparator and drivers
 ----------------------
 

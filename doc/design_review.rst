@@ -6,7 +6,7 @@ writing it. Each reading worked concrete cases through the plan (headroom, range
 benches' run time) and reported only faults that it could show with a failing case. The plan was fixed, and no
 limit was eased. A second reading of the plan later added the cases 11 and 12, again by reading alone.
 A later reading of the first cut and of the plan for corners, layout, model and logic, by reading alone, added
-cases 25 to 30, and case 31 was found with the model bench.
+cases 25 to 30. Case 31 was found with the model bench and case 32 with the gate-level run.
 
 The first cut was then read against its netlists and channel waveforms (cases 13 to 19), and the new
 comparator input structure got a review of its own, by a reading that had no part in it and was given the
@@ -67,8 +67,10 @@ covered" means that the part the case needs is not built, and the case stands in
      - A photon within clock-to-Q plus setup of a falling STOP missed that edge and charged for 20 ns more,
        which zero-delay RTL cannot show.
      - serious
-     - The stop flip-flop samples an undelayed photon mark on a delayed STOP, and CHARGE rises on an equally
-       delayed EVENT.
+     - A photon flip-flop and a replica of it that rises at every falling STOP sit behind matched lines, and
+       the stop flip-flop samples the photon on the replica's edge, so the stop aperture stays at the falling
+       STOP. (The first fix sampled an undelayed mark on a delayed STOP; the gate-level run showed its aperture
+       173 ps late at the slow corner.)
      - gate_level bench: photons 0.05, 0.1, 0.2 and 0.3 ns before a falling STOP on both stages, routed
        logic in Icarus with the flow's SDF at slow, typical and fast (gate_level_codes), described in
        "Gate-level run of the conversion control".
@@ -100,8 +102,9 @@ covered" means that the part the case needs is not built, and the case stands in
        is already high when the delayed copy of that STOP edge samples it, so the stop flip-flop sets before
        CHARGE can rise and a 19.9 ns delay reads code 0, not 127. No bench places a photon there.
      - serious
-     - The excess of the STOP delay over clock-to-Q plus setup is held between 0 and 78 ps at every corner by a
-       replica flip-flop, and the gate-level run adds 19.7 to 19.9 ns with a 20 ns STOP.
+     - The replica flip-flop of case 6 holds the centre of the stop flip-flops' aperture within 20 ps of the
+       falling STOP at the slow and fast corners, tighter than the 0 to 78 ps first planned, and the
+       gate-level run adds photons 0.1 to 0.3 ns after a falling STOP.
      - gate_level bench: photons 0.1, 0.2 and 0.3 ns after a falling STOP (19.9, 19.8 and 19.7 ns) at three
        corners (gate_level_codes), and the centre of the stop flip-flops' aperture from OpenSTA on the
        routed design within 20 ps of the falling STOP at slow and fast (gate_level_aperture).
@@ -110,8 +113,9 @@ covered" means that the part the case needs is not built, and the case stands in
        faster at ss makes every charge 0.3 ns short, so code 0 is 2.9 LSB wide, yet the DNL row (model on
        RTL) and the gate-level run (short delays only) still pass.
      - serious
-     - Both paths are built from matched cells that the flow keeps, and the gate-level run measures CHARGE
-       width minus delay at slow, typical and fast corners against the 78 ps offset budget.
+     - Both paths are built from matched cells that the flow keeps (a kept CHARGE gate sized so that its two
+       edges match), and the gate-level run measures CHARGE width minus delay at slow, typical and fast
+       corners against the routed logic's 20 ps share of the 78 ps offset budget (case 27).
      - gate_level bench: CHARGE width minus delay of both stages at seven delays, slow, typical and fast,
        within the routed logic's 20 ps share (gate_level_charge_width).
    * - 13
@@ -276,3 +280,12 @@ covered" means that the part the case needs is not built, and the case stands in
      - None yet. The agreement row is met with it (1 LSB), and the linearity bench keeps its photon at edge 1,
        so INL includes it.
      - model bench (model_agreement); linearity bench.
+   * - 32
+     - The routed CHARGE_REF rises 0.65 to 1.78 ns after CLK over the fast to slow corners, so the reference
+       ramp starts late by that much, which is 16 to 45 ps of stage time (up to 0.28 LSB) on every code. The
+       transistor benches run the logic with no delay and do not see it. At the slow corner a photon 0.2 ns
+       after a falling STOP reads 127.
+     - moderate
+     - None yet. A tighter output constraint was tried and taken back (doc/design_notes.rst). The ramp must
+       start on a path that the comparator's strobes share.
+     - gate_level bench (gate_level_codes at slow); open, listed in signoff/pending.

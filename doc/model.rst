@@ -88,8 +88,11 @@ spread as in operation. The test runs on two processes, each on its own half of 
 
 The agreement deck carries the linearity bench's seven delays, (6.5 + 18k) LSB for k = 0 to 6, on each stage in
 the channel bench's 160-edge frames with KLU, stage 1 in the even frames. The photons sit at edges 20, 40, ...
-120 of their frames and the longest delay at edge 1, so the holds run from 275 ns to 1 us. The 14 frames and
-the last conversion take 14.96 us. The photon file is written by ``benches/stimulus.py``.
+120 of their frames and the longest delay at edge 1, so the holds run from 275 ns to 1 us. The run is split in
+three decks that run side by side, with the delay pairs 0 and 1, 2 and 3, and 4 to 6, so the pair at edge 1
+comes last in its deck. ``benches/agreement.spice`` is the first, and the bench makes the other two from it with
+their own photon files and lengths (4.96, 4.96 and 6.96 us). The photon files are written by
+``benches/stimulus.py``.
 
 ``make model`` runs the code-density bench at tt and leaves the fitted parameters in
 ``build/sim/model/spec/code_density/tt/model_parameters.txt``. ``make model-agreement`` runs the model bench.
@@ -140,7 +143,9 @@ Agreement with the channel
 The agreement figure is from one run of ``signoff sim signoff/pestac.toml model --corner tt -j 1 --samples 0``
 (out folder ``build/sim/ag2-tt``) on the code of commit 269e513, 26.2 CPU-minutes and 23.7 minutes of wall
 time. The delays are those measured at the channel's pins. agreement_lsb is 1 against the limit of 1, so the row
-is met with no margin.
+is met with no margin. That run had the channel in one deck of 14.96 us. With the three decks
+(``build/sim/ag3-tt``, 27.5 CPU-minutes and 10.8 minutes of wall time) every channel and model code in the table
+below came out the same.
 
 =========== ======== ======== ======== ======== ======== ======== ========
 delay (ns)  0.996    3.808    6.620    9.433    12.246   15.058   17.871

@@ -17,6 +17,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of a channel run, holding channel_analog.dat")
     parser.add_argument("--out", default=str(Path(__file__).parent / "channel_tt.png"))
+    parser.add_argument("--netlist", default="extracted core", help="what the run simulated, for the title")
     args = parser.parse_args()
     wave = read_wrdata(Path(args.run) / "channel_analog.dat")
     time = wave["time"] * 1e6
@@ -32,7 +33,7 @@ def main():
     comp.set_ylabel("COMP (V)")
     comp.set_xlabel("time (us)")
     comp.grid(alpha=0.3)
-    figure.suptitle("Channel bench at tt, schematic: 18, 2, 2 and 18 ns photons in frames 0 to 3")
+    figure.suptitle(f"Channel bench at tt, {args.netlist}: 18, 2, 2 and 18 ns photons in frames 0 to 3")
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
 

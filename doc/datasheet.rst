@@ -1,0 +1,233 @@
+Pestac datasheet
+================
+
+Pestac converts the time from a photon's EVENT edge to the next falling edge of STOP into a 7-bit code with a
+156.25 ps LSB over 20 ns, at 500 k measurements per second, for one SPAD pixel in SKY130. A stage charges a
+250 fF MIM capacitor with a constant current for exactly that time and holds the voltage. In the next 2 us
+frame a reference ramp forty times slower runs against the held voltage, and the array's Gray count at the
+comparator's first decision is banked. Two stages take turns, so one observes while the other converts.
+
+Ports
+-----
+
+======================== ========= =====================================================================
+port                     direction description
+======================== ========= =====================================================================
+VDDA, VSSA               supply    1.7 to 1.9 V for the analog blocks, gate drivers and clock buffer
+VDDD, VSSD               supply    the same voltage for the conversion logic
+IREF                     input     2.5 uA drawn out of the pin
+EVENT                    input     SPAD pulse, its rising edge is the photon
+STOP                     input     50 MHz stop clock, its falling edge ends the charge
+CLK                      input     160 MHz conversion clock
+FRAME                    input     one CLK cycle high at each frame start, every 2 us in operation
+RST_N                    input     asynchronous reset of the logic, active low
+GRAY[6:0]                input     array Gray count, 0 at CLK edge 8 after FRAME, holding 127 from edge 135
+CODE1[6:0], CODE2[6:0]   output    Gray code banks of stage 1 and stage 2
+HIT1, HIT2               output    high when the bank's stage took an EVENT in its window
+======================== ========= =====================================================================
+
+Operating conditions are -20 to 85 C and 1.7 to 1.9 V on both supplies.
+
+Timing of a frame
+-----------------
+
+A frame is 320 CLK cycles (2 us), counted in CLK rising edges from the one that samples FRAME high. The stage
+that observes in frame n converts in frame n+1, and its bank is valid from edge 138 of that frame until the
+same edge of the next one.
+
+========== ==================================================== ======================================================
+edge       observing stage                                      converting stage and reference
+========== ==================================================== ======================================================
+0          released from reset, armed                           pair parked, strobe window closed
+0 to 319   the first EVENT starts the charge, the next falling
+           STOP ends it, later EVENTs are ignored
+4                                                               its comparator pair unparks
+7                                                               the reference is released and starts to ramp
+8 to 135                                                        GRAY counts 0 to 127, the latch is strobed every edge
+9 to 136                                                        the first high COMP banks the GRAY of its strobe
+137                                                             127 is banked if COMP never rose
+138                                                             pair parked, stage and reference held in reset
+========== ==================================================== ======================================================
+
+FRAME, RST_N and GRAY must settle within 2.0 ns after a rising CLK, and the banks change within 2.0 ns of
+it, at every corner (the flow's constraints). FRAME may come early, at least 139 CLK cycles after the last one. A stage that then observes with less than 16
+edges of reset behind it stays in reset until edge 16, and its window opens there. A photon 0.2 ns after a
+falling STOP charges until the next one and reads 126, and one 0.2 ns before it reads 1.
+
+Transfer
+--------
+
+The ideal code is floor(delay / 156.25 ps), so code 0 and code 127 are each one LSB wide and a delay past
+20 ns reads 127. The plot sets the transistor channel's codes at the linearity bench's seven delays on each
+stage against the real-number model, fitted from block runs at the same corner.
+
+.. image:: datasheet_transfer.png
+
+Results
+-------
+
+Every figure below says where it comes from. Extracted is the whole channel on transistors with the drawn
+ramp core's extraction and the rest schematic, with the logic in Icarus through d_cosim. Schematic is the
+same channel with the core's schematic. Model is the real-number model fitted from block runs at the same
+corner, and the routed logic's figures come from its layout with OpenRCX parasitics.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R
+and C). The margin is the worst distance to the limit over the columns shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 11 9 10 10 10 9
+
+   * - row
+     - limit
+     - model
+     - schematic, tt
+     - extracted, tt
+     - extracted, ss_cold
+     - extracted, ff_hot
+     - margin
+   * - largest \|code − delay/LSB\| at 2 and 18 ns
+     - ≤ 4 LSB at tt, ≤ 12 at every corner
+     -
+     - 3.94 LSB
+     - 0.67 LSB
+     - 0.65 LSB
+     - 1.49 LSB
+     - 3.33 LSB
+   * - full-scale range, stage 1 / stage 2
+     - 18.4 to 21.6 ns
+     -
+     - 19.27 / 19.38 ns
+     - 19.88 / 19.92 ns
+     - 19.77 / 19.81 ns
+     - 20.20 / 20.24 ns
+     - 1.36 ns
+   * - INL at seven delays, stage 1 / stage 2
+     - ≤ 2 LSB
+     -
+     - 0.57 / 0.43 LSB
+     - 0.54 / 0.71 LSB
+     - 0.44 / 0.64 LSB
+     - 0.47 / 1.14 LSB
+     - 0.86 LSB
+   * - rms timing noise, estimate from .noise
+     - ≤ 40 ps (stretch ≤ 20)
+     -
+     - 17.5 ps
+     - 19.6 ps
+     - 20.6 ps
+     - 18.7 ps
+     - 19.4 ps (stretch: -0.6 ps)
+   * - code spread, 30 mismatch samples, stage 1 at 2 / 18 ns; stage 2
+     - ≤ 1.5 LSB at tt
+     -
+     - not run
+     - 0.50 / 1.12; 0.72 / 1.16 LSB
+     -
+     -
+     - 0.34 LSB
+   * - average analog power at 500 k/s
+     - ≤ 160 uW at tt
+     -
+     - 128.4 uW
+     - 128.6 uW
+     -
+     -
+     - 31.4 uW
+   * - DNL over all 128 codes, code density
+     - ≤ 0.8 LSB
+     - 0.184 / 0.156 / 0.215 LSB (tt / ss_cold / ff_hot)
+     -
+     -
+     -
+     -
+     - 0.585 LSB
+   * - model code against channel code, seven delays each stage
+     - ≤ 1 LSB at tt
+     - 1 LSB
+     -
+     -
+     -
+     -
+     - 0 LSB
+   * - logic bench failures; outputs unknown after reset
+     - 0; 0
+     - 0; 0
+     -
+     -
+     -
+     -
+     - met
+   * - flow violations; setup and hold slack, slow and fast, 5 % derate
+     - 0; ≥ 0 ns
+     -
+     -
+     - 0; 0.426 / 0.124 ns (routed logic)
+     -
+     -
+     - 0.124 ns
+   * - routed CHARGE width minus delay; stop aperture centre; code errors near STOP
+     - ±20 ps; ±20 ps; 0
+     -
+     -
+     - +12.4 ps; +7.8 ps; 2 (routed logic, worst of slow, typical and fast)
+     -
+     -
+     - 7.6 ps; 12.2 ps; codes missed
+   * - ramp core alone, full-scale range of the stage farther from 20 ns
+     - 18.4 to 21.6 ns
+     -
+     - not run
+     - 19.75 ns
+     - 19.64 ns
+     - 19.90 ns
+     - 1.24 ns
+
+The extracted figures and the core's own range are from the run of ``.ci/run`` in a fresh clone of commit
+0b6b498, before the model, the logic bench and the replica stop timing were merged. The transistor circuit has
+not changed since, and the channel bench on the present logic reads the same codes at tt (13 115 12 115,
+``signoff sim signoff/pestac.toml channel --corner tt --samples 0``). The schematic column is one run of
+``signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic``. The
+model's DNL is from ``signoff sim signoff/pestac.toml code_density --corner CORNER`` at each corner and the
+agreement from ``signoff sim signoff/pestac.toml model --corner tt`` (doc/model.rst). The logic, flow and
+gate-level figures are from ``signoff sim signoff/pestac.toml gate_level logic flow --corner tt`` on the
+present logic. The gate-level code errors are two photons 0.2 ns after a falling STOP that read 127 at the
+slow corner, because the routed CHARGE_REF rises late (design review case 32). They are open, as is the
+stretch noise row at ss_cold.
+
+INL and DNL
+-----------
+
+INL is each code's distance from the least-squares line through the seven delays of its stage, in LSB of that
+line. The transistor rows use the channel with the drawn and extracted ramp core.
+
+.. image:: datasheet_inl.png
+
+DNL comes from a code-density test of the model, fitted at each corner: 256 photons a code on each stage,
+spread uniformly over the fitted range.
+
+.. image:: datasheet_dnl.png
+
+Timing noise
+------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an
+estimate. Each term is the rms voltage from a .noise run of the block in its state during the charge or the
+conversion, integrated over the window in which it reaches the held or reference voltage, and referred to
+time through the stage slope. The terms add as a root sum of squares.
+
+.. image:: datasheet_noise.png
+
+Layout
+------
+
+The ramp core (both stages, the reference stage, their mirror and the common-centroid capacitor array) is
+drawn. The rest of the channel is schematic, with junction areas and estimated wire loads.
+
+.. image:: ramp_core_layout.png
+
+Plots
+-----
+
+``make datasheet`` runs the benches that the plots need at the three corners and draws the plots with
+``doc/datasheet.py``, which reads the logs of those runs. The layout plot is drawn by ``doc/plot_layout.py``
+from ``build/gds/ramp_core.gds``.

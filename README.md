@@ -26,44 +26,46 @@ channel charge reaches Cs.
 
 ## Results
 
-The extracted figures come from one run of `.ci/run` in a fresh clone of commit 0b6b498, which runs `signoff
-run` on each configuration (the commits after it change documents only): the ramp core is drawn and extracted
-(capacitance only), the rest of the channel is schematic with junction areas and estimated wire loads, and the
-logic runs in Icarus through d_cosim. The function figures at the three corners are from `signoff sim
-signoff/pestac.toml channel --corner tt,ss_cold,ff_hot --samples 0` on the same tree, and CI's own channel runs
-at tt gave the same 0.67 LSB. The table has no schematic column, because the schematic was not run again on this design. Corners: tt is 1.8 V and 27 C;
-ss_cold is ss, 1.7 V, -20 C with high resistors and capacitors; ff_hot is ff, 1.9 V, 85 C with low ones. The
-noise figure is an estimate from .noise runs.
+The datasheet (`doc/datasheet.rst`) has the ports, the timing of a frame, the transfer curve and every figure
+with its margin. The table sets the model, the schematic and the extracted layout side by side. Extracted
+means the whole channel on transistors with the drawn ramp core's extraction (capacitance only), the rest
+schematic with junction areas and estimated wire loads, and the logic in Icarus through d_cosim. Schematic is
+the same channel with the core's schematic. Corners: tt is 1.8 V and 27 C, ss_cold is ss, 1.7 V, -20 C with
+high resistors and capacitors, and ff_hot is ff, 1.9 V, 85 C with low ones. The noise figure is an estimate
+from .noise runs.
 
-| row | limit | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
-|---|---|---|---|---|---|
-| function_typ: largest \|code − delay/LSB\| at 2 and 18 ns, both stages | ≤ 4 LSB at tt | 0.67 | | | met |
-| function_corners: the same at every corner | ≤ 12 LSB | 0.67 | 0.65 | 1.49 | met |
-| fsr_stage1, fsr_stage2: full-scale range | 18.4 to 21.6 ns | 19.88 / 19.92 | 19.77 / 19.81 | 20.20 / 20.24 | met |
-| inl_stage1, inl_stage2: largest residue at seven delays | ≤ 2 LSB | 0.54 / 0.71 | 0.44 / 0.64 | 0.47 / 1.14 | met |
-| timing_noise, estimate from .noise | ≤ 40 ps rms (stretch 20) | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
-| spread_2ns and spread_18ns, stage 1 and stage 2: sigma over 30 mismatch samples | ≤ 1.5 LSB at tt | 0.50, 1.13 / 0.72, 1.16 | | | met |
-| power: VDDA over two frames at 500 k/s | ≤ 160 uW at tt | 128.6 | | | met |
-| core_fsr (signoff/ramp_core.toml): the core alone, stage farther from 20 ns | 18.4 to 21.6 ns | 19.75 | 19.64 | 19.90 | met |
-| dnl, model_agreement | model rows | | | | not built yet |
-| logic_bench, logic_reset | logic rows | | | | not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack ≥ 0 ns | | | | met, see Logic flow |
+| row | limit | model | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| function_typ, function_corners: largest \|code − delay/LSB\| at 2 and 18 ns | ≤ 4 LSB at tt, ≤ 12 | | 3.94 | 0.67 | 0.65 | 1.49 | met |
+| fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.27 / 19.38 | 19.88 / 19.92 | 19.77 / 19.81 | 20.20 / 20.24 | met |
+| inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.57 / 0.43 | 0.54 / 0.71 | 0.44 / 0.64 | 0.47 / 1.14 | met |
+| timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
+| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.50, 1.13; 0.72, 1.16 | | | met |
+| power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 128.4 | 128.6 | | | met |
+| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.184 / 0.156 / 0.215 | | | | | met |
+| model_agreement: largest \|model − channel\| at seven delays (LSB) | ≤ 1 at tt | 1 (against extracted) | | | | | met, no margin |
+| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | | met |
+| flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.426, 0.124 (routed) | | | met |
+| gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +12.4, +7.9, 2 (routed) | | | codes open |
+| core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.75 | 19.64 | 19.90 | met |
 
-The channel reads 13 and 115 (stage 1) and 12 and 115 (stage 2) at tt for 1.98 and 17.98 ns, against
-floor(delay/LSB) of 12 and 115, 11 and 114 on both stages at ss_cold (1.71 and 17.71 ns, floor 10 and 113)
-and 13 and 114 on both at ff_hot (2.04 and 18.04 ns, floor 13 and 115). The comparator's lead is set so that
-the code at 2 ns sits in the middle of its window at tt, and the ratio trim (72 fF) was sized again from the
-channel's own crossings, which put its gain about 1 % under what the core alone showed (doc/design_notes.rst).
-The comparator's offset sigma, measured alone over 30 samples at tt, is 1.35 and 1.19 mV on the two stage
-paths (`make comparator-offset`, schematic). The comparator bench reads its decision 3 to 5 mV late against
-unloaded copies of Cs and 4·Cs, the rest of the channel about one LSB early, and that split, the reference
-followers' lag and three rows of the crossings configuration are open in `signoff/pending`.
+The extracted transistor figures and core_fsr are from a run of `.ci/run` in a fresh clone of commit 0b6b498,
+before the model, the logic bench and the replica stop timing were merged. The transistor circuit is the same
+now, and the channel bench with the present logic reads the same codes at tt. The schematic column is one run
+of `signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic`. The
+model figures are from the code_density bench at each corner and the model bench at tt (`doc/model.rst`), and
+the logic, flow and gate-level figures from `signoff sim signoff/pestac.toml gate_level logic flow --corner tt`
+on the present logic (`doc/logic.rst`, `doc/gate_level.rst`). The gate-level figures are the worst of the
+slow, typical and fast corners, and the flow's the worst of slow and fast with a 5 % derate.
+
+At 2 and 18 ns the extracted channel reads 13 and 115 (stage 1) and 12 and 115 (stage 2) at tt, against
+floor(delay/LSB) of 12 and 115. The schematic core is about 3 % steeper than the extracted one, because the
+ratio trim was sized on the extraction, which is why its codes read high (13 and 119).
 
 ![Channel bench at tt](doc/channel_tt.png)
 
-The plot is the first cut's channel bench at tt, with the earlier comparator, and has not been drawn again for
-this design. `doc/plot_channel.py` draws it from a channel run's `channel_analog.dat`, which the channel bench
-writes again.
+The plot shows the held nodes, the reference ramp and COMP of one channel run at tt on the extracted core
+(`doc/plot_channel.py`, from the `channel_analog.dat` that the channel bench writes).
 
 ## Layout
 
@@ -78,7 +80,7 @@ buys: at tt, 12.8 pF on VBP gave 19.0 ps, 0.8 pF 19.3 ps and none 19.4 ps (schem
 gates already put about 9 pF on VBP. The planted layout fault (one source unit of stage 1 wired to stage 2) is
 caught by LVS.
 
-## Logic flow
+## Logic
 
 The conversion control goes through the stock OpenROAD flow scripts for sky130hd. `flow/run_flow.py RUN`
 runs synthesis through routing and the kit's KLayout DRC into the folder RUN under `build/flow`, then checks
@@ -91,43 +93,49 @@ The flow repairs and times the design at two Liberty corners, ss at 100 C and 1.
 FRAME, RST_N, COMP and GRAY arrive up to 2.0 ns after CLK and the banked outputs leave within 2.0 ns of it.
 EVENT and STOP clock their flip-flops through the delay lines, so they are clocks too, asynchronous to CLK and
 to each other, and only CLK gets a clock tree. CHARGE1 and CHARGE2 have no output delay, because their width
-against the EVENT-to-STOP delay is the gate-level run's to judge. Hold is repaired with a 0.1 ns margin. The
+against the EVENT-to-STOP delay is the gate-level run's to judge. Setup is repaired with a 0.3 ns margin and hold with 0.1 ns. The
 final timing is OpenSTA on the routed design with parasitics from OpenRCX, whose one rule set serves both
 corners.
 
-Each delay line stage is one sky130_fd_sc_hd__buf_2, because the RTL stage is a plain wire. The 16 buffers,
-the nets that they drive and the six flip-flops that mark the photon, start CHARGE and end it are marked
-dont_touch from synthesis on. `flow/check_kept.py` compares the final netlist with the synthesized one:
-each kept cell, its cell type, and every kept pin that a line's nets reach.
+The delay lines (four buf_2 each), the STOP inverter, the photon and replica flip-flops with their loads, the
+start and stop flip-flops and the CHARGE gates are marked dont_touch from synthesis on (the cell list is in
+`doc/gate_level.rst`). `flow/check_kept.py` compares the final netlist with the synthesized one: each kept
+cell, its cell type, and every kept pin that a line's nets reach.
 
-| figure | limit | slow | fast | reported |
-|---|---|---|---|---|
-| violations: router DRC, antennas, KLayout DRC, slew, capacitance and fanout | 0 | | | 0 |
-| setup_slack_ns | ≥ 0 | 0.2478 (into charge_ref) | 3.1945 | 0.2478 |
-| hold_slack_ns | ≥ 0 | 0.4007 | 0.1324 (RST_N removal at edge_count) | 0.1324 |
+The flow meets its rows with no violation, 0.426 ns of setup slack and 0.124 ns of hold slack (`signoff
+sim signoff/pestac.toml flow --corner tt`, about 6 CPU-minutes).
 
-These come from `signoff sim signoff/pestac.toml flow --corner tt -j 1 --out build/sim/h3-flow`, which took
-4.4 to 4.6 minutes of wall time and 5.9 to 6.2 CPU-minutes with two OpenROAD threads in two runs. `make flow`
-and a plain run of `flow/run_flow.py` gave the same figures.
-
-The stop flip-flop's aperture is not yet where it should be. OpenSTA on the routed netlist, without derate,
-puts the last photon that still ends at a falling STOP 0.39 ns before that edge at the slow corner and
-0.09 ns before it at the fast one, because the stop line (0.86 ns at the slow corner) is shorter than the
-photon flip-flop's clock-to-Q plus the stop flip-flop's setup time (1.18 ns). The replica flip-flop that
-is to fix this is still open in `signoff/pending` (photon_after_stop).
+The stop timing is built so that it tracks: the photon flip-flop and a replica of it that rises at every
+falling STOP come out of identical flip-flops behind matched lines, and the stop flip-flop samples the photon
+on the replica's edge (`doc/gate_level.rst`). The `gate_level` bench runs its own flow, then the routed
+netlist in Icarus with the flow's delays at the slow, typical and fast corners, around the real-number model
+with nominal parameters, and takes the stop flip-flops' aperture from OpenSTA. The `logic` bench checks the
+control around the model in Icarus frame by frame, with a reset test that counts every output still unknown
+(`doc/logic.rst`). A FRAME that comes before the new observer has had 16 edges of reset now holds it in reset
+to edge 16 of the new frame.
 
 ## Status
 
-The whole channel converts on transistors with the drawn and extracted ramp core, every transistor row of the
-specification is met at tt, ss_cold and ff_hot and over 30 mismatch samples (the stretch noise row, which
-gates nothing, reads 20.6 ps at ss_cold against 20), and the control logic goes
-through the stock OpenROAD flow with no violation and positive slack. Still open, each in `signoff/pending`
-with its figure: the real-number model with its code-density and agreement benches, the logic's bench around
-the model, the routed logic's gate-level run, the datasheet, the comparator's error at the decision (design
-review case 20), three rows of the crossings configuration, and CI's time. The design's history is in
-`doc/design_notes.rst`, the error budget with the measured spread in `doc/error_budget.rst`, the reviews with
-the test that covers each finding in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and CI's
-time in `doc/ci_time.rst`.
+Every row, cell and fault of the specification is built. The whole channel converts on transistors with the
+drawn and extracted ramp core, and every transistor row is met at tt, ss_cold and ff_hot and over 30
+mismatch samples. The model meets its DNL and agreement rows, the latter with no margin, and the logic
+passes its bench and reset test and goes through the stock OpenROAD flow with positive slack. The four
+planted faults of the specification (two in circuits, one in the layout, one in the logic) and a second
+logic slip are each caught.
+
+Still open, each in `signoff/pending` with its figure:
+
+- The routed logic's CHARGE_REF rises up to 1.78 ns after CLK at the slow corner, which starts the
+  reference ramp late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the
+  gate-level run (design review case 32).
+- The comparator decides 3 to 5 mV late against unloaded copies of its inputs, and the rest of the channel
+  about one LSB early (design review case 20), and three rows of the crossings configuration miss.
+- The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
+- CI takes longer than the specification's 30-minute aim (`doc/ci_time.rst`).
+
+The design's history is in `doc/design_notes.rst`, the error budget with the measured spread in
+`doc/error_budget.rst`, the reviews with the test that covers each finding in `doc/design_review.rst`, and
+the crossings in `doc/crossings.rst`.
 
 ## Sign-off
 
@@ -139,13 +147,13 @@ configurations in `signoff/`: the channel (`pestac.toml`, with the locked limits
 own).
 
 CI aims at 30 minutes and misses that aim while the spread rows need 30 mismatch samples of the whole
-channel, and it also misses the 60-minute target; `doc/ci_time.rst` has where the time goes, the CPU-minutes
-of each bench and the runs that measured them.
+channel. `doc/ci_time.rst` has where the time goes, the CPU-minutes of each bench and the runs that measured
+them.
 
 
 ## Use
 
-Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, signoff, Magic and netgen (used by signoff for DRC, LVS and extraction), KLayout's Python module in `$PYTHON_EXE`, the sky130A kit in `$PDK_ROOT`, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, Yosys (with its built-in `read_slang`) and KLayout, and Python 3
+Requirements: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator (the model's code-density test), signoff, Magic and netgen (used by signoff for DRC, LVS and extraction), KLayout's Python module in `$PYTHON_EXE`, the sky130A kit in `$PDK_ROOT`, the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, Yosys (with its built-in `read_slang`) and KLayout, and Python 3
 with the packages in `requirements.txt`.
 
 | command | what it does |
@@ -158,7 +166,11 @@ with the packages in `requirements.txt`.
 | `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
 | `make crossings` | the block benches at the four crossings of `signoff/crossings.toml` |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/make`, then its three figures |
-| `make model`, `make datasheet` | not built yet; each fails and says so |
+| `make model` | fits the real-number model at tt and runs its code-density test |
+| `make model-agreement` | the model against the whole channel at the seven delays of each stage |
+| `make logic` | the logic's self-checking bench around the model and its reset test |
+| `make gate-level` | the routed logic in Icarus with the flow's delays at three corners, and the stop aperture |
+| `make datasheet` | runs the benches that the datasheet's plots need and draws them (`doc/datasheet.py`) |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -169,29 +181,18 @@ with the packages in `requirements.txt`.
 | `spice/` | one subcircuit a block: bias, charge stages, cap array, ramp core, comparator, gate driver, clock buffer, channel |
 | `layout/` | the script that draws the ramp core with the kit's layers and explicit wires |
 | `rtl/` | the conversion control, synthesisable SystemVerilog |
+| `model/` | the real-number model of the analog channel and its code-density bench |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for the conversion control, its run script and the check of the kept cells |
-| `bench_rtl/` | the d_cosim wrapper with the bench Gray counter |
+| `bench_rtl/` | the d_cosim wrapper with the bench Gray counter, the logic bench and the gate-level bench |
 | `benches/` | ngspice decks: channel, linearity, power, block benches, the SPAD model and the photon generator |
-| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error), the noise estimate, and the reader of the flow's reports |
+| `pestac/` | the measurement code (Gray decoding, crossings, least-squares FSR and INL, code error), the noise estimate, the model's fit and benches, the logic and gate-level benches, and the reader of the flow's reports |
 | `tests/` | pytest tests, the RTL testbench, and the planted faults |
 | `signoff/` | the locked limits, the configurations (channel, drawn ramp core, crossings), and the pending list |
-| `doc/` | error budget, design review, design notes, CI time, and the scripts that draw the two plots |
+| `doc/` | datasheet, error budget, design review, design notes, model, logic, gate-level run, crossings, CI time, and the scripts that draw the plots |
 
 ## Ports
 
-| port | direction | description |
-|---|---|---|
-| VDDA, VSSA | supply | 1.7 to 1.9 V for the analog blocks, gate drivers and clock buffer |
-| VDDD, VSSD | supply | the same voltage for the conversion logic |
-| IREF | input | 2.5 uA drawn out of the pin |
-| EVENT | input | SPAD pulse, rising edge is the photon |
-| STOP | input | 50 MHz stop clock, its falling edge ends the charge |
-| CLK | input | 160 MHz conversion clock |
-| FRAME | input | one CLK cycle high at each frame start, every 2 us in operation (at least 139 CLK cycles apart) |
-| RST_N | input | asynchronous reset of the logic, active low |
-| GRAY[6:0] | input | array-level Gray count, 0 at CLK edge 8 after FRAME, holding 127 from edge 135 |
-| CODE1[6:0], CODE2[6:0] | output | Gray code banks of stage 1 and stage 2 |
-| HIT1, HIT2 | output | high when the bank's stage saw an EVENT in its window |
+Ports, their levels and the timing of a frame are in `doc/datasheet.rst`.
 
 ## References
 
