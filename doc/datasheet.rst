@@ -58,8 +58,8 @@ Transfer
 --------
 
 The ideal code is floor(delay / 156.25 ps), so code 0 and code 127 are each one LSB wide and a delay past
-20 ns reads 127. The plot sets the transistor channel's codes at the linearity bench's seven delays on each
-stage against the real-number model, fitted from block runs at the same corner.
+20 ns reads 127. The plot sets the transistor channel's codes at seven delays on each stage (the model
+bench, with the extracted core) against the real-number model, fitted from block runs at the same corner.
 
 .. image:: datasheet_transfer.png
 
