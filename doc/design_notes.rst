@@ -120,6 +120,15 @@ CHARGE_REF's delay after CLK offsets the codes
    the comparator's strobes share, for example CHARGE_REF retimed by the clock buffer that makes the
    strobes. That changes the analog blocks and is open.
 
+Router left spacing errors at pins beside the power rails
+   With pins on all four edges the detailed router put the output pins of the left and right edges on met3
+   beside the via stacks of the power rails, and left two or three spacing errors there. With two threads
+   it cleared them in one run and not in the next, and one thread did not clear them in 16 stubborn-tile
+   iterations. All pins now go on the top and bottom edges on met2 (PLACE_PINS_ARGS in flow/config.mk), and
+   two runs on two threads routed clean in three iterations with identical netlists (0 violations, setup
+   slack 0.577 ns, hold 0.128 ns). The new placement moved CHARGE width minus delay at the slow corner to
+   +9.9 to +23.4 ps over the 14 photons, over the 20 ps share, which is open.
+
 Comparator and drivers
 ----------------------
 

@@ -23,6 +23,9 @@ export POST_PDN_TCL = $(PESTAC_ROOT)/flow/keep.tcl
 # Floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
+# Pins on the left and right edges land on met3 next to the power rails' via stacks, where the detailed router
+# was left with spacing errors it could not always clear. All pins go on the top and bottom edges on met2.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
