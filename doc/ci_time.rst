@@ -212,3 +212,14 @@ the three corners, and no fault reruns the model bench.
 The crossings and ramp core configurations take about 7 minutes with 8 jobs and leave most cores idle while
 the channel configuration's faults run. ``make signoff`` therefore runs them on one job each beside the
 channel configuration and prints their logs after it.
+
+A run of ``.ci/run`` in a fresh clone of commit b914142, with the model, logic and gate-level benches, took
+77 minutes (13:37:19 to 14:54:44 on the machine's clock, 4,645 s) with no other work on the machine. The
+channel configuration's rows took 4,139 s and its four planted faults 489 s, and the crossings and ramp core
+configurations ran beside it (1,340 s and about 620 s on one job each). That is over the 75-minute target
+for a CI with the model and flow as well as the 30-minute aim. The run ended in a failure of the
+code-density bench (design notes, section Conversion logic), which was mended afterwards and checked with
+the bench alone, so the time of a passing run was not measured. The three changes recorded above (the
+side configurations, the model bench in three decks, the code-density test in Verilator) are kept. What is
+left is the channel bench's 33 runs of about 11 to 16 minutes each on a full machine, against about 7 when
+the machine is half idle.

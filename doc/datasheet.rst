@@ -135,7 +135,7 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 31.4 uW
    * - DNL over all 128 codes, code density
      - ≤ 0.8 LSB
-     - 0.184 / 0.156 / 0.215 LSB (tt / ss_cold / ff_hot)
+     - 0.188 / 0.156 / 0.215 LSB (tt / ss_cold / ff_hot)
      -
      -
      -
@@ -161,18 +161,18 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 0; ≥ 0 ns
      -
      -
-     - 0; 0.426 / 0.124 ns (routed logic)
+     - 0; 0.577 / 0.128 ns (routed logic)
      -
      -
-     - 0.124 ns
+     - 0.128 ns
    * - routed CHARGE width minus delay; stop aperture centre; code errors near STOP
      - ±20 ps; ±20 ps; 0
      -
      -
-     - +12.4 ps; +7.8 ps; 2 (routed logic, worst of slow, typical and fast)
+     - +23.4 ps; +13.2 ps; 2 (routed logic, worst of slow, typical and fast)
      -
      -
-     - 7.6 ps; 12.2 ps; codes missed
+     - width missed by 3.4 ps; 6.8 ps; codes missed
    * - ramp core alone, full-scale range of the stage farther from 20 ns
      - 18.4 to 21.6 ns
      -
@@ -182,16 +182,14 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 19.90 ns
      - 1.24 ns
 
-The extracted figures and the core's own range are from the run of ``.ci/run`` in a fresh clone of commit
-0b6b498, before the model, the logic bench and the replica stop timing were merged. The transistor circuit has
-not changed since, and the channel bench on the present logic reads the same codes at tt (13 115 12 115,
-``signoff sim signoff/pestac.toml channel --corner tt --samples 0``). The schematic column is one run of
-``signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic``. The
-model's DNL is from ``signoff sim signoff/pestac.toml code_density --corner CORNER`` at each corner and the
-agreement from ``signoff sim signoff/pestac.toml model --corner tt`` (doc/model.rst). The logic, flow and
-gate-level figures are from ``signoff sim signoff/pestac.toml gate_level logic flow --corner tt`` on the
-present logic. The gate-level code errors are two photons 0.2 ns after a falling STOP that read 127 at the
-slow corner, because the routed CHARGE_REF rises late (design review case 32). They are open, as is the
+The extracted, model agreement, logic, flow and gate-level figures and the core's own range are from the run
+of ``.ci/run`` in a fresh clone of commit b914142. That run failed on the code-density bench, which lost one
+photon on a STOP edge (design notes, section Conversion logic). The DNL figures are from ``signoff sim
+signoff/pestac.toml code_density --corner CORNER`` at each corner after the bench was mended, and the whole
+CI was not run again. The schematic column is one run of ``signoff sim signoff/pestac.toml channel power noise
+linearity --corner tt --samples 0 --schematic`` on the same circuit. Open and listed in the pending list: the
+gate-level code errors (two photons 0.2 ns after a falling STOP that read 127 at the slow corner, because the
+routed CHARGE_REF rises late, design review case 32), the routed CHARGE width at the slow corner, and the
 stretch noise row at ss_cold.
 
 INL and DNL
@@ -229,5 +227,7 @@ Plots
 -----
 
 ``make datasheet`` runs the benches that the plots need at the three corners and draws the plots with
-``doc/datasheet.py``, which reads the logs of those runs. The layout plot is drawn by ``doc/plot_layout.py``
+``doc/datasheet.py``, which reads the logs of those runs. The plots here were drawn by the same script from
+the logs of the CI run of b914142 and, for the DNL, of the code_density runs after the bench was mended.
+``make datasheet`` itself was not run end to end. The layout plot is drawn by ``doc/plot_layout.py``
 from ``build/gds/ramp_core.gds``.

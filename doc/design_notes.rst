@@ -129,6 +129,15 @@ Router left spacing errors at pins beside the power rails
    slack 0.577 ns, hold 0.128 ns). The new placement moved CHARGE width minus delay at the slow corner to
    +9.9 to +23.4 ps over the 14 photons, over the 20 ps share, which is open.
 
+Code-density bench lost a photon on a STOP edge
+   In the CI run of b914142 the code_density bench failed at every corner with one of 32,768 photons not
+   converted in each half of the test. Both were photons whose EVENT fell within 0.5 ps of a falling STOP.
+   With the replica stop timing, such an EVENT sets the start and stop flip-flops in the same time step of
+   zero-delay RTL, so CHARGE never pulses, and the model bench, which took a photon on the rising CHARGE,
+   never read its bank. The logic itself converts it as it should (code 0 with HIT). The bench now takes a
+   photon on the rise of the logic's photon flip-flop. code_density at tt then read 0.1875 LSB
+   (``build/sim/cd4-tt``, 4.5 CPU-minutes), against 0.1836 before the replica timing.
+
 Comparator and drivers
 ----------------------
 

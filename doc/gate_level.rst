@@ -72,21 +72,27 @@ Results
 
 ``make gate-level`` runs ``signoff sim signoff/pestac.toml gate_level --corner tt -j 1 --out
 build/sim/gate-level``, which runs the flow and then the gate-level run, and records the result in
-``results/gate-level.md``. The figures below come from that run on the routed layout with its extracted
-parasitics, with the real-number model on the analog side.
+``results/gate-level.md``. The figures below come from the routed logic of the present RTL and flow
+configuration (pins on the top and bottom edges), from ``python3 -m pestac.gate_level`` on two runs of
+``flow/run_flow.py``, which gave identical netlists and identical figures. They are on the routed layout
+with its extracted parasitics, with the real-number model on the analog side.
 
 ======== ========================== ============================== =================================
-corner   CHARGE width − delay (ps)  aperture centre, both stages  codes near a falling STOP
+corner   CHARGE width − delay (ps)  aperture centre, stage 1 / 2   codes near a falling STOP
 ======== ========================== ============================== =================================
-slow     −16.1 to −10.6             −16.5 ps                       all as expected
-typical  −13.1 to −12.6             −4.8 ps                        all as expected
-fast     −11.1 to −8.6              +1.0 ps                        all as expected
+slow     +9.9 to +23.4              +13.2 / +6.3 ps                19.8 ns reads 127 on both stages
+typical  +2.9 to +15.4              +12.7 / +9.1 ps                all as expected
+fast     −0.1 to +7.4               +12.3 / +10.1 ps               all as expected
 ======== ========================== ============================== =================================
 
-The bench prints charge_width_error_ps = −16.12, aperture_centre_ps = −16.50 and code_errors = 0, each held
-to its row in ``signoff/pestac.toml`` (within ±20 ps, within ±20 ps, none). The same flow run gave no
-violations and a worst slack of 0.562 ns (setup) and 0.149 ns (hold) over the slow and fast corners with the
-5 % derate.
+The bench prints charge_width_error_ps = 23.38, aperture_centre_ps = 13.20 and code_errors = 2. The
+aperture row is met, and the other two miss at the slow corner and are open in ``signoff/pending``. The
+19.8 ns photons read 127 because the routed CHARGE_REF rises 1.80 ns after CLK at the slow corner (0.97 ns
+typical, 0.64 ns fast), which starts the reference ramp late by 45 ps of stage time (design review case 32).
+The width error moves with placement. An earlier placement of the same RTL, with pins on all four edges,
+read +9.9 to +12.4 ps at slow, and the placement of the first cut of this structure read −16.1 to −10.6 ps.
+The flow run gave no violations and a worst slack of 0.577 ns (setup) and 0.128 ns (hold) over the slow and
+fast corners with the 5 % derate.
 
 Limits of the run
 -----------------

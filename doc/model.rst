@@ -124,6 +124,11 @@ decision delay (ns)        1.04     1.31     0.75
 CPU-minutes                4.9      5.0      5.0
 ========================== ======== ======== ========
 
+With the replica stop timing of the logic merged, a photon whose EVENT falls on a falling STOP no longer
+pulses CHARGE in zero-delay RTL, so the model bench now takes a photon on the rise of the logic's photon
+flip-flop. The same runs then read 0.1875, 0.1562 and 0.2148 LSB (``build/sim/cd4-tt`` and ``build/sim/cd4-x``),
+because the photons on a STOP edge now count as code 0.
+
 Code 1 is the narrowest inner code at every corner. At tt VREF climbs 2.68 mV from strobe 8 to strobe 9 against
 3.31 mV a count in mid-ramp (fitted reference table), as the reference and its followers start. Stage 2 reads
 within 0.02 of stage 1 everywhere.

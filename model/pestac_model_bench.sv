@@ -140,7 +140,9 @@ module pestac_model_bench;
   end
 
   // Conversions
-  // A stage takes a photon when its CHARGE rises, and its bank is read in the next frame.
+  // A stage takes a photon when the logic's photon flip-flop of that stage sets, and its bank is read in the
+  // next frame. CHARGE cannot mark it: an EVENT on the very edge of a falling STOP sets the start and stop
+  // flip-flops together in zero-delay RTL, so CHARGE never pulses and the stage converts its reset level.
   int  taken_stage;
   real taken_event;
   int  read_stage;
@@ -148,12 +150,12 @@ module pestac_model_bench;
 
   initial taken_stage = 0;
 
-  always @(posedge charge1) begin
+  always @(posedge logic_bench.ctrl.photon[0]) begin
     taken_stage = 1;
     taken_event = last_event;
   end
 
-  always @(posedge charge2) begin
+  always @(posedge logic_bench.ctrl.photon[1]) begin
     taken_stage = 2;
     taken_event = last_event;
   end

@@ -42,21 +42,20 @@ from .noise runs.
 | timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
 | spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.50, 1.13; 0.72, 1.16 | | | met |
 | power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 128.4 | 128.6 | | | met |
-| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.184 / 0.156 / 0.215 | | | | | met |
+| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.188 / 0.156 / 0.215 | | | | | met |
 | model_agreement: largest \|model − channel\| at seven delays (LSB) | ≤ 1 at tt | 1 (against extracted) | | | | | met, no margin |
 | logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | | met |
-| flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.426, 0.124 (routed) | | | met |
-| gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +12.4, +7.9, 2 (routed) | | | codes open |
+| flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.577, 0.128 (routed) | | | met |
+| gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +23.4, +13.2, 2 (routed) | | | width and codes open |
 | core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.75 | 19.64 | 19.90 | met |
 
-The extracted transistor figures and core_fsr are from a run of `.ci/run` in a fresh clone of commit 0b6b498,
-before the model, the logic bench and the replica stop timing were merged. The transistor circuit is the same
-now, and the channel bench with the present logic reads the same codes at tt. The schematic column is one run
-of `signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic`. The
-model figures are from the code_density bench at each corner and the model bench at tt (`doc/model.rst`), and
-the logic, flow and gate-level figures from `signoff sim signoff/pestac.toml gate_level logic flow --corner tt`
-on the present logic (`doc/logic.rst`, `doc/gate_level.rst`). The gate-level figures are the worst of the
-slow, typical and fast corners, and the flow's the worst of slow and fast with a 5 % derate.
+The extracted, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh clone of
+commit b914142. That run failed on the code-density bench, which lost one photon on a STOP edge (see
+`doc/design_notes.rst`), so its dnl figures are from `signoff sim signoff/pestac.toml code_density --corner
+CORNER` after the bench was mended, and the whole CI has not been run again since. The schematic column is one
+run of `signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic` on
+the same circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level figures are the
+worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a 5 % derate.
 
 At 2 and 18 ns the extracted channel reads 13 and 115 (stage 1) and 12 and 115 (stage 2) at tt, against
 floor(delay/LSB) of 12 and 115. The schematic core is about 3 % steeper than the extracted one, because the
@@ -102,8 +101,9 @@ start and stop flip-flops and the CHARGE gates are marked dont_touch from synthe
 `doc/gate_level.rst`). `flow/check_kept.py` compares the final netlist with the synthesized one: each kept
 cell, its cell type, and every kept pin that a line's nets reach.
 
-The flow meets its rows with no violation, 0.426 ns of setup slack and 0.124 ns of hold slack (`signoff
-sim signoff/pestac.toml flow --corner tt`, about 6 CPU-minutes).
+The flow meets its rows with no violation, 0.577 ns of setup slack and 0.128 ns of hold slack (two runs of
+`flow/run_flow.py`, identical netlists). All pins sit on the top and bottom edges, because pins on met3 at
+the side edges left the detailed router with spacing errors beside the power rails in some runs.
 
 The stop timing is built so that it tracks: the photon flip-flop and a replica of it that rises at every
 falling STOP come out of identical flip-flops behind matched lines, and the stop flip-flop samples the photon
@@ -119,19 +119,23 @@ to edge 16 of the new frame.
 Every row, cell and fault of the specification is built. The whole channel converts on transistors with the
 drawn and extracted ramp core, and every transistor row is met at tt, ss_cold and ff_hot and over 30
 mismatch samples. The model meets its DNL and agreement rows, the latter with no margin, and the logic
-passes its bench and reset test and goes through the stock OpenROAD flow with positive slack. The four
-planted faults of the specification (two in circuits, one in the layout, one in the logic) and a second
-logic slip are each caught.
+passes its bench and reset test and goes through the stock OpenROAD flow with positive slack. Of the
+planted faults, the clock buffer's window slip, the logic's stop-edge slip and PARK slip and the layout
+slip were caught in CI. The comparator slip aimed at the dnl row was not, because the code-density bench
+itself failed in that run. Since the bench was mended, the slip reads a DNL of 2.23 LSB at tt in a patched
+copy, against 0.19 without it, but the whole CI has not been run again.
 
 Still open, each in `signoff/pending` with its figure:
 
-- The routed logic's CHARGE_REF rises up to 1.78 ns after CLK at the slow corner, which starts the
-  reference ramp late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the
-  gate-level run (design review case 32).
+- The routed logic's CHARGE_REF rises 1.80 ns after CLK at the slow corner, which starts the reference ramp
+  late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the gate-level run (design
+  review case 32). At the same corner the routed CHARGE width minus delay reaches +23.4 ps against 20, and
+  it moves with placement.
 - The comparator decides 3 to 5 mV late against unloaded copies of its inputs, and the rest of the channel
   about one LSB early (design review case 20), and three rows of the crossings configuration miss.
 - The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
-- CI takes longer than the specification's 30-minute aim (`doc/ci_time.rst`).
+- CI took 77 minutes, over the 75-minute target and the specification's 30-minute aim
+  (`doc/ci_time.rst`).
 
 The design's history is in `doc/design_notes.rst`, the error budget with the measured spread in
 `doc/error_budget.rst`, the reviews with the test that covers each finding in `doc/design_review.rst`, and
