@@ -136,7 +136,8 @@ Code-density bench lost a photon on a STOP edge
    zero-delay RTL, so CHARGE never pulses, and the model bench, which took a photon on the rising CHARGE,
    never read its bank. The logic itself converts it as it should (code 0 with HIT). The bench now takes a
    photon on the rise of the logic's photon flip-flop. code_density at tt then read 0.1875 LSB
-   (``build/sim/cd4-tt``, 4.5 CPU-minutes), against 0.1836 before the replica timing.
+   (``build/sim/cd4-tt``, 4.5 CPU-minutes), against 0.1836 before the replica timing, and the model bench
+   gave the same 14 codes and an agreement of 1 LSB (``build/sim/ag4-tt``).
 
 Comparator and drivers
 ----------------------
