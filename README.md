@@ -40,7 +40,7 @@ from .noise runs.
 | fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.27 / 19.38 | 19.88 / 19.92 | 19.77 / 19.81 | 20.20 / 20.24 | met |
 | inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.57 / 0.43 | 0.54 / 0.71 | 0.44 / 0.64 | 0.47 / 1.14 | met |
 | timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
-| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.50, 1.13; 0.72, 1.16 | | | met |
+| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.50, 1.12; 0.72, 1.16 | | | met |
 | power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 128.4 | 128.6 | | | met |
 | dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.188 / 0.156 / 0.215 | | | | | met |
 | model_agreement: largest \|model − channel\| at seven delays (LSB) | ≤ 1 at tt | 1 (against extracted) | | | | | met, no margin |
