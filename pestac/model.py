@@ -50,8 +50,8 @@ AGREEMENT_DECK = "benches/agreement.spice"
 # Length of the first part, and the time after the last frame start at which the banks are read
 AGREEMENT_FIRST_STOP_US = 4.96
 AGREEMENT_READ_US = 0.96
-AGREEMENT_STOP_NS = 20.0
-AGREEMENT_FRAME_NS = 1000.0
+AGREEMENT_STOP_NS = stimulus.STOP_NS
+AGREEMENT_FRAME_NS = stimulus.FRAME_NS["agreement"]
 COSIM = "$ROOT/build/rtl/pestac_bench.vvp"
 
 
