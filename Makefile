@@ -44,7 +44,7 @@ typ: rtl build/.python-ready
 	$(call record,typ,build/sim/typ,$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 0 -j $(JOBS) --out build/sim/typ)
 
 corners: rtl build/.python-ready
-	$(call record,corners,build/sim/corners,$(SIGNOFF) sim signoff/pestac.toml channel linearity noise --corner tt$(,)ss_cold$(,)ff_hot --samples 0 -j $(JOBS) --out build/sim/corners)
+	$(call record,corners,build/sim/corners,$(SIGNOFF) sim signoff/pestac.toml channel linearity noise bottom_codes --corner tt$(,)ss_cold$(,)ff_hot --samples 0 -j $(JOBS) --out build/sim/corners)
 
 mc: rtl build/.python-ready
 	$(call record,mc,build/sim/mc,$(SIGNOFF) sim signoff/pestac.toml channel --corner tt --samples 30 -j $(JOBS) --out build/sim/mc)

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)""", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
+# The logic's program as benches/logic_cosim.spice names it
+COSIM = "$ROOT/build/rtl/pestac_bench.vvp"
 
 
 def defined_cells(path):
@@ -53,6 +55,17 @@ def inline(path, leave_out=(), title=False):
     if skipping:
         raise MeasurementError(f"{path}: .subckt {skipping} has no .ends")
     return kept
+
+
+def link_logic(folder, text):
+    """Deck text whose d_cosim program is linked into the run folder. ngspice lowers the case of a path in
+    d_cosim's sim_args, so the deck names the link."""
+    program = Path(folder) / "pestac_bench.vvp"
+    program.unlink(missing_ok=True)
+    program.symlink_to(ROOT / "build/rtl/pestac_bench.vvp")
+    if text.count(COSIM) != 1:
+        raise MeasurementError(f"a channel deck names the logic's program {text.count(COSIM)} times")
+    return text.replace(COSIM, "./pestac_bench.vvp")
 
 
 def header_lines():

@@ -52,7 +52,6 @@ AGREEMENT_FIRST_STOP_US = 4.96
 AGREEMENT_READ_US = 0.96
 AGREEMENT_STOP_NS = stimulus.STOP_NS
 AGREEMENT_FRAME_NS = stimulus.FRAME_NS["agreement"]
-COSIM = "$ROOT/build/rtl/pestac_bench.vvp"
 
 
 @dataclasses.dataclass
@@ -283,17 +282,12 @@ def channel_deck(folder, leave_out, part, pairs):
     """One part of the agreement run around the cells of $SIGNOFF_NETLIST, with the logic's program linked here.
 
     benches/agreement.spice is the first part. The others take their own photons and run for their own frames,
-    two for each pair of delays and one more to convert the last photon. ngspice lowers the case of a path in
-    d_cosim's sim_args, so the program is linked into the run folder.
+    two for each pair of delays and one more to convert the last photon.
     """
-    folder = Path(folder)
-    program = folder / "pestac_bench.vvp"
-    program.unlink(missing_ok=True)
-    program.symlink_to(decks.ROOT / "build/rtl/pestac_bench.vvp")
     lines = decks.inline(decks.ROOT / AGREEMENT_DECK, leave_out, title=True)
-    text = "\n".join(lines)
+    text = decks.link_logic(folder, "\n".join(lines))
     photons = ["\n".join(decks.inline(decks.ROOT / f"benches/agreement_{one}_photons.spice")) for one in (1, part)]
-    changes = [(COSIM, "./pestac_bench.vvp"), (photons[0], photons[1]),
+    changes = [(photons[0], photons[1]),
                (f"tran 0.5n {AGREEMENT_FIRST_STOP_US:g}u", f"tran 0.5n {2 * len(pairs) + AGREEMENT_READ_US:g}u"),
                ("wrdata agreement.dat", f"wrdata agreement_{part}.dat")]
     for old, new in changes:

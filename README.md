@@ -164,7 +164,7 @@ with the packages in `requirements.txt`.
 |---|---|
 | `make typ` | the whole channel at typical, printing the codes of its delays |
 | `make test` | the Python and RTL tests, then `signoff run` on each configuration in `signoff/` |
-| `make corners` | channel, linearity and noise benches at the three corners |
+| `make corners` | channel, linearity, noise and bottom-code benches at the three corners |
 | `make mc` | the channel bench over 30 mismatch samples at typical |
 | `make stages-corners`, `make comparator-corners`, `make gate_driver-corners` | the block benches |
 | `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
