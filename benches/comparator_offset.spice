@@ -43,7 +43,12 @@ rpark1 park1_source park1 2k
 rpark2 park2_source park2 2k
 
 xclock vdda 0 clk park1 park2 strobe window clock_buffer
-xcmp vdda 0 vbn vo1 vo2 vref strobe park1 park2 window comp comparator
+* the lead current steered onto the selected pair, as while the reference ramps
+vramp ramp_source 0 {vdd}
+vramp_b ramp_b_source 0 0
+rramp ramp_source ramp 500
+rramp_b ramp_b_source ramp_b 500
+xcmp vdda 0 vbn vo1 vo2 vref strobe park1 park2 window ramp ramp_b comp comparator
 cw_strobe strobe 0 15f
 cw_window window 0 5f
 cw_comp comp 0 10f

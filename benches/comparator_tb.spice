@@ -103,7 +103,17 @@ cw_park2 park2 0 5f
 
 * device under test, loaded as in the channel
 xclock vdda 0 clk park1 park2 strobe window clock_buffer
-xcmp vdda 0 vbn vo1 vo2 vref strobe park1 park2 window comp comparator
+* lead steering, from the reference's gate driver with the ramp's current
+vramp ramp_source 0 pwl(0 0 {t_ramp_a} 0 {t_ramp_a+0.1n} {vdd} {t_park_a} {vdd} {t_park_a+0.1n} 0
++ {t_ramp_b} 0 {t_ramp_b+0.1n} {vdd} {t_park_b} {vdd} {t_park_b+0.1n} 0)
+vramp_b ramp_b_source 0 pwl(0 {vdd} {t_ramp_a} {vdd} {t_ramp_a+0.1n} 0 {t_park_a} 0 {t_park_a+0.1n} {vdd}
++ {t_ramp_b} {vdd} {t_ramp_b+0.1n} 0 {t_park_b} 0 {t_park_b+0.1n} {vdd})
+rramp ramp_source ramp 500
+rramp_b ramp_b_source ramp_b 500
+* 10 fF each: route from the gate driver
+cw_ramp ramp 0 10f
+cw_ramp_b ramp_b 0 10f
+xcmp vdda 0 vbn vo1 vo2 vref strobe park1 park2 window ramp ramp_b comp comparator
 * 15 fF: clock route to the latch
 cw_strobe strobe 0 15f
 * 5 fF: window route from the clock buffer

@@ -54,7 +54,7 @@ xcore vdda vssa iref charge1 charge1_b charge2 charge2_b charge_ref charge_ref_b
 .include ../spice/comparator.spice
 vpark park 0 {vdd}
 vclock clock 0 0
-xcomparator vdda vssa vbn vo1 vo2 vref clock park park window comp comparator
+xcomparator vdda vssa vbn vo1 vo2 vref clock park park window charge_ref charge_ref_b comp comparator
 cwindow window 0 5f
 ccomp comp 0 10f
 

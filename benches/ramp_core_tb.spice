@@ -43,7 +43,7 @@ vclock clock 0 0
 vwindow window 0 0
 * its own supply source, so that supply_ua stays the core's
 vdda_comparator vdda_comparator 0 {vdd}
-xcomparator vdda_comparator vssa vbn vo1 vo2 vref clock park park window comp comparator
+xcomparator vdda_comparator vssa vbn vo1 vo2 vref clock park park window charge_ref charge_ref_b comp comparator
 ccomp comp 0 10f
 
 .control

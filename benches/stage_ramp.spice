@@ -46,7 +46,7 @@ xcap vssa vo1 vo2 vref cap_array
 vpark park 0 {vdd}
 vclock clock 0 0
 vwindow window 0 0
-xcomparator vdda vssa vbn vo1 vo2 vref clock park park window comp comparator
+xcomparator vdda vssa vbn vo1 vo2 vref clock park park window ref_charge ref_charge_b comp comparator
 ccomp comp 0 10f
 
 .control

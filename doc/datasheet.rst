@@ -52,14 +52,18 @@ edge       observing stage                                      converting stage
 FRAME, RST_N and GRAY must settle within 2.0 ns after a rising CLK, and the banks change within 2.0 ns of
 it, at every corner (the flow's constraints). FRAME may come early, at least 139 CLK cycles after the last one. A stage that then observes with less than 16
 edges of reset behind it stays in reset until edge 16, and its window opens there. A photon 0.2 ns after a
-falling STOP charges until the next one and reads 126, and one 0.2 ns before it reads 1.
+falling STOP charges until the next one and reads 126, and one 0.2 ns before it reads 1. On transistors with the
+extracted core, code 1 starts at 0.10 to 0.17 ns and ends at 0.20 to 0.27 ns over both stages at tt, ss_cold and
+ff_hot (the bottom_codes bench).
 
 Transfer
 --------
 
 The ideal code is floor(delay / 156.25 ps), so code 0 and code 127 are each one LSB wide and a delay past
-20 ns reads 127. The plot sets the transistor channel's codes at seven delays on each stage (the model
-bench, with the extracted core) against the real-number model, fitted from block runs at the same corner.
+20 ns reads 127. On transistors with the extracted core, code 0 is 0.9 to 1.1 LSB wide at the three corners and
+codes 1 and 2 are 0.6 to 0.7 LSB wide. A charge shorter than about 0.8 ns holds less than the stage's line, the
+more so the shorter it is, so the held level climbs faster than the line there (the bottom_codes bench, which
+finds each code edge within 0.02 ns).
 
 .. image:: datasheet_transfer.png
 

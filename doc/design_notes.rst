@@ -289,6 +289,51 @@ Lead set for the channel, and the ratio trim again
    tt,ss_cold,ff_hot --samples 0``, extracted core), a largest error of 0.67, 0.65 and 1.49 LSB against 2.07,
    0.95 and 2.48 before. DRC and LVS of the core are clean with the larger trim.
 
+Code 0 three LSB wide at the first strobes
+   The bottom_codes search on the whole channel with the extracted core (``signoff sim signoff/pestac.toml
+   bottom_codes --corner tt``) found the first code above 0 at 0.49 ns on both stages, and stage 2 went from
+   code 0 at 0.47 ns straight to code 2, so code 0 was 3.15 LSB wide against the 1.8 LSB that the DNL limit
+   leaves. The lead current sat on the held followers' outputs all the time, so it shifted the held side down
+   by about 6 mV before the reference was even released, while the lag it was sized to cancel only builds up
+   once the ramp runs. The first strobes therefore decided early. The model did not show it, because its
+   lowest fitted level was code 8 and Voff was held flat below it.
+
+   Three attempts, each at tt with the extracted core:
+
+   1. The lead steered onto the held follower's output at the edge that starts the ramp, and only for the
+      selected pair. The codes at 2 and 18 ns fell from 13 and 115 to 11 and 113. A step in a follower's
+      current reaches its floating input through the gate's capacitance to the well, which is tied to the
+      output: the comparator bench read the held node 4.7 to 5.0 mV below its unloaded copy at the decision,
+      against 0.1 mV before. Taken back.
+   2. The lead moved to the preamplifier's loads, steered from the held side to the reference side at the
+      ramp's start edge, 670 nA for the same error against the copies as before (3.0 to 4.2 mV). Code 0 was
+      still 2.55 LSB wide. A stage run of the model fit with ten charge times from 0.25 to 17.5 ns showed why:
+      against VREF itself the threshold was 3 mV early at the first two strobes and caught up over five, and
+      VREF stood 2.05 mV above its mid-ramp line at the first strobe, still 0.4 mV at the tenth. With the
+      comparator's reference followers moved to a separate capacitor VREF's line held within 0.02 mV, so the
+      followers on VREF take charge from it as their outputs start to ramp, and the lag builds up slowly.
+   3. (kept) A steered feed of about 0.6 uA carries the followers' charging current while VREF ramps, the lead
+      at the loads is cut to about 250 nA, and one IbiasN unit on the held side's load centres the codes.
+      From an ideal source, 0.25, 0.42 and 0.6 uA of feed left the threshold 1.6, 0.6 and 0 mV early at the
+      first strobes. With the kept sizes VREF stands 0.68 mV above its line at the first strobe, and the
+      threshold against VREF stays within 0.5 mV from the second strobe to code 12. Without the centring unit
+      the channel read 12 and 114 at 2 and 18 ns and code 0 was 2.31 LSB wide: VREF now keeps the 2.6 mV that
+      the followers took from it, and a short charge holds less than the stage's line (1.65 mV less at
+      0.25 ns). With it the channel reads 13 and 116, and code 0 is 1.11, 1.08 and 0.92 LSB wide at tt, ss_cold
+      and ff_hot, with codes 1 and 2 each at least 0.36 LSB wide (bottom_codes at the three corners).
+
+   The comparator bench now reads the decision 5.9 to 8.8 mV late against the unloaded copies, nearly all of it
+   the centring unit, since the bench's ideal charge has no short-charge deficit and its 4·Cs has no follower
+   lag left to make up. The codes 1 and 2 are 0.6 to 0.7 LSB wide, because a short charge climbs faster than
+   the stage's line until about 0.8 ns.
+
+Bottom-code search lost its aim at ss_cold
+   The bench's photons are placed for the SPAD model's delay at typical. At ss_cold the EVENT comes 0.27 ns
+   later, so the grid's 0.1 and 0.25 ns photons came after their falling STOP and were measured 19.8 ns from
+   the next one. Their 19.7 ns of aim error went into the mean that aims the later probes, which then landed
+   at 4.8 to 12.3 ns. The aim error is now taken within half a STOP period, so such a photon tells the SPAD's
+   delay as the others do.
+
 Ramp benches read the settled held level
    With the comparator as its load, ramp_core read the droop from 10 ns after the charge, while the held
    node's follower was still catching up, and the slopes from the first nanoseconds of a charge, while the

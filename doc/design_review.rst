@@ -289,3 +289,9 @@ covered" means that the part the case needs is not built, and the case stands in
      - None yet. A tighter output constraint was tried and taken back (doc/design_notes.rst). The ramp must
        start on a path that the comparator's strobes share.
      - gate_level bench (gate_level_codes at slow); open, listed in signoff/pending.
+   * - 33
+     - A static lead on the held followers, against a lag that builds only once the ramp runs, made code 0
+       3.15 LSB wide at tt.
+     - serious
+     - Lead steered at ramp start; feed carries VREF followers' charging current.
+     - bottom_codes rows.

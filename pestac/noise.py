@@ -160,7 +160,8 @@ def comparator_lines():
     body = ramp_core_line(vo1="core_vo1", vo2="core_vo2", vref="core_vref")
     body += [f"vin vin 0 dc {CROSSING_V} ac 1", f"vref_in vrefin 0 {CROSSING_V}", f"vvo2 vo2 0 {CROSSING_V}",
              "vpark1 park1 0 0", "vpark2 park2 0 {vdd}", "vwindow window 0 {vdd}", "vstrobe strobe 0 0",
-             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 window comp comparator"]
+             "vramp ramp 0 {vdd}", "vramp_b ramp_b 0 0",
+             "xcomparator vdda 0 vbn vin vo2 vrefin strobe park1 park2 window ramp ramp_b comp comparator"]
     control = ["ac dec 20 1k 1e11", f"let gain = abs(v({plus})-v({minus}))", "let low = gain[0]",
                "meas ac bandwidth when gain=low*0.7071 fall=1", "print low",
                f"noise v({plus},{minus}) vin dec 20 1k 1e11", "setplot noise1", "set wr_singlescale", "set wr_vecnames",

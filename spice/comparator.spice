@@ -36,17 +36,34 @@ cw_well out vssa 10f
 .ends comparator_follower
 
 * lead current
-* An IbiasN unit and a longer one in series sink a little current from a held-side follower output. That moves
-* it down by part of the lag that the rising reference builds up on its way to the latch: the reference
-* followers' own lag, the charge they take from VREF, and the preamplifier's output pole. The first two are the
-* charge of capacitance at the ramp's slope over the same follower transconductance, so the shift tracks them.
-.subckt comparator_lead vssa vbn out lead_length=5.5
-xn1 out vbn s1 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The series length sets the lead. At 1.65 um it cancelled the whole lag in the comparator bench, and the
-* channel then read 1.7 LSB low at 2 ns, because the rest of the channel sits about one LSB early. At 5.5 um
-* the channel's code at 2 ns is centred at typical and the comparator bench reads 3 to 5 mV late.
-xn2 s1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l={lead_length} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The preamplifier's output pole makes the rising reference reach the latch late. A small current that moves
+* from the held side's load to the reference side's at the edge that starts the reference's current leads by as
+* much. It steps the output as the ramp starts and builds up through the same pole as the lag, so the first
+* strobes see the same threshold as the middle of the ramp.
+.subckt comparator_lead vssa vbn drain_held drain_ref ramp ramp_b lead_length=6
+xn_ref drain_ref ramp common vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_held drain_held ramp_b common vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_cascode common vbn sink vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The series length sets the lead, about 250 nA at 6 um. In the model fit's stage run at tt the threshold
+* against VREF then stays within 0.5 mV from the second strobe to code 12 (-0.48 to -0.04 mV), where 8 um gave
+* -0.20 to +0.26 mV and 3.5 um with two units (670 nA) gave -3.6 to -4.1 mV.
+xn_sink sink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l={lead_length} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comparator_lead
+
+* ramp feed
+* While VREF ramps, its four followers must charge their outputs at its slope. Without help that current comes
+* out of their own, their Vsg falls, and their gates' capacitance to the wells pulls charge out of VREF, so the
+* reference starts late and settles only after tens of ns. A quarter of a follower's source, steered onto their
+* outputs at the edge that starts the ramp, carries the charging current instead, and their Vsg stays put.
+* Before the ramp it flows into a long diode that sits near the outputs' level, so its drain hardly moves.
+.subckt comparator_feed vdda vssa bias out ramp ramp_b
+* about 0.6 uA: in the model fit's stage run at tt, 0.25 and 0.42 uA from an ideal source left the threshold
+* 1.6 and 0.6 mV early at the first strobes against the middle of the ramp, and 0.6 uA none
+xp_feed feed bias vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp_ramp out ramp_b feed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_idle idle ramp feed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_idle idle idle vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends comparator_feed
 
 * one input pair with its own tail, steered to the loads or to VDDA
 * The pair conducts its tail in both states and its drains stay below the cascodes, so parking and the latch
@@ -64,7 +81,7 @@ xn_dump_held vdda park pair_held vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8
 xn_dump_ref vdda park pair_ref vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends comparator_pair
 
-.subckt comparator VDDA VSSA VBN VO1 VO2 VREF CLK PARK1 PARK2 WINDOW COMP
+.subckt comparator VDDA VSSA VBN VO1 VO2 VREF CLK PARK1 PARK2 WINDOW RAMP RAMP_B COMP
 
 * follower bias, four IbiasN units
 xn_bias1 follower_bias VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,22 +94,27 @@ xp_bias follower_bias follower_bias VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=4 a
 * Four units follow VREF, so VREF carries four times the load of each held node, as 4·Cs carries four times Cs.
 xfollow1 VDDA VSSA follower_bias VO1 held1 comparator_follower
 xfollow2 VDDA VSSA follower_bias VO2 held2 comparator_follower
-xlead1 VSSA VBN held1 comparator_lead
-xlead2 VSSA VBN held2 comparator_lead
 xfollow_ref1 VDDA VSSA follower_bias VREF reference comparator_follower
 xfollow_ref2 VDDA VSSA follower_bias VREF reference comparator_follower
 xfollow_ref3 VDDA VSSA follower_bias VREF reference comparator_follower
 xfollow_ref4 VDDA VSSA follower_bias VREF reference comparator_follower
+xfeed VDDA VSSA follower_bias reference RAMP RAMP_B comparator_feed
 
 * preamplifier
 xselect1 VDDA VSSA PARK1 select1 comparator_inverter
 xselect2 VDDA VSSA PARK2 select2 comparator_inverter
 xpair1 VDDA VSSA VBN held1 reference drain_held drain_ref select1 PARK1 comparator_pair
 xpair2 VDDA VSSA VBN held2 reference drain_held drain_ref select2 PARK2 comparator_pair
-* about 80 kOhm: gain 9 to the latch (6 at ff_hot, 12 at ss_cold). The output pole's lag (about 4 mV at
-* the ramp's slope) does not scale with temperature as the lead does, so a longer load costs offset at the corners.
+* about 80 kOhm: gain 9 to the latch (6 at ff_hot, 12 at ss_cold). The output pole lags the ramp by about 4 mV,
+* which the lead below cancels.
 xr_held VDDA drain_held VSSA sky130_fd_pr__res_high_po w=0.69 l=160
 xr_ref VDDA drain_ref VSSA sky130_fd_pr__res_high_po w=0.69 l=160
+xlead VSSA VBN drain_held drain_ref RAMP RAMP_B comparator_lead
+* One IbiasN unit on the held side's load makes the comparator decide about one count later, so the codes sit
+* on floor(delay / LSB). Short charges hold less than the stage's line gives (1.65 mV at 0.25 ns), and with the
+* feed VREF keeps the 2.6 mV that the followers used to take from it. At typical the channel then reads 13 and
+* 116 at 2 and 18 ns, against 12 and 114 without it and 14 and 117 with one and a half units.
+xn_offset drain_held VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * strobed latch, reset high while CLK is low
 * Its input pair sits on the cascoded loads, so its kick stays on the load nodes and settles before the next strobe.

@@ -20,7 +20,7 @@ xreset_ref VDDA VSSA RESET_REF reset_ref_gate reset_ref_gate_b gate_driver
 
 * clock and comparator
 xclock VDDA VSSA CLK PARK1 PARK2 strobe window clock_buffer
-xcomparator VDDA VSSA vbn vo1 vo2 vref strobe PARK1 PARK2 window COMP comparator
+xcomparator VDDA VSSA vbn vo1 vo2 vref strobe PARK1 PARK2 window charge_ref_gate charge_ref_gate_b COMP comparator
 
 * estimated wire loads
 * 60 um of metal 1/2 from each driver to its switch cell, about 0.1 fF/um
@@ -37,6 +37,9 @@ cw_reset_ref reset_ref_gate VSSA 6f
 cw_vo1 vo1 VSSA 5f
 cw_vo2 vo2 VSSA 5f
 cw_vref vref VSSA 5f
+* 100 um from the reference's gate driver to the comparator's lead switches
+cw_lead charge_ref_gate VSSA 10f
+cw_lead_b charge_ref_gate_b VSSA 10f
 * 150 um of clock route to the latch
 cw_strobe strobe VSSA 15f
 * 50 um from the clock buffer's window gate to the output latch's clear

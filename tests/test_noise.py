@@ -97,7 +97,8 @@ def test_comparator_probes_exist():
     top = netlist[netlist.index(".subckt comparator vdda"):]
     top = top[:top.index(".ends comparator")]
     ports = top.split("\n")[0].split()[2:]
-    assert ports == ["vdda", "vssa", "vbn", "vo1", "vo2", "vref", "clk", "park1", "park2", "window", "comp"]
+    assert ports == ["vdda", "vssa", "vbn", "vo1", "vo2", "vref", "clk", "park1", "park2", "window", "ramp", "ramp_b",
+                     "comp"]
     for node in noise.COMPARATOR_OUTPUTS:
         assert f" {node.split('.')[1]} " in top
     body, control = noise.comparator_lines()
