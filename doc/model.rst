@@ -36,18 +36,27 @@ benches. Three runs are made one after another on one thread each:
 =================== ==================================================================================
 run                 what it gives
 =================== ==================================================================================
-stage 1, stage 2    the stage is charged for 1.25, 9.5 and 17.5 ns, held 200 ns and converted. The
-                    pedestal, the held level just before the pair unparks, the threshold of each
-                    conversion and its decision delay, and the reference of the last conversion, which
-                    runs to edge 137
+stage 1, stage 2    the stage is charged for 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 1.25, 9.5 and 17.5 ns,
+                    held 200 ns and converted. The pedestal, the held level just before the pair
+                    unparks, the preamplifier output ahead of the first three strobes of each short
+                    charge, the threshold and decision delay of each long one, and the reference of
+                    the last conversion, which runs to edge 137
 hold                both stages charged for 17.5 ns and held 3 us with the pairs parked: the droop,
                     fitted from 1 us on
 =================== ==================================================================================
 
-S and t_d come from a least-squares line through the three held levels, taken back to the end of the charge.
-The threshold lies between the strobe that decided high and the one before it, where the preamplifier output
-(``drain_held`` less ``drain_ref``) crosses zero, and Voff is the table's VREF there less the model's V at that
-time. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
+S and t_d come from a least-squares line through the held levels of the three long charges, taken back to the
+end of the charge. For a long charge the threshold lies between the strobe that decided high and the one before
+it, where the preamplifier output (``drain_held`` less ``drain_ref``) crosses zero, and Voff is the table's VREF
+there less the model's V at that time.
+
+The short charges give the first three strobes. A strobe's preamplifier output is positive for the short levels
+that it decides high and negative for the others, so its threshold lies between two neighbouring short charges,
+where a straight line through their two readings crosses zero, and Voff is the table's VREF at that strobe less
+the line's V at that charge time. Voff there also takes in how far a short charge falls short of the stage's
+line. A CHARGE pulse under about 0.2 ns reaches the switch as a runt, so a 0.1 ns charge holds about 0.9 mV
+less than the pedestal at tt, and the short charges lie close together below 0.2 ns. The first strobes' Voff
+points are where the model gets the width of code 0 and of the codes just above it. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
 and the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
 few mV of zero at the deciding strobe.
 

@@ -20,8 +20,18 @@ FIRST_EDGE_NS = 1.05
 LOGIC_DELAY_NS = 0.002
 LOGIC_EDGE_NS = 0.1
 LSB_NS = 20.0 / 128
-# Charge times of the three levels: low, middle and high codes, the last inside the range at -8 % of full scale.
-WIDTHS_NS = (1.25, 9.5, 17.5)
+# Charge times of the levels. The three long ones give the stage's line and the comparator's threshold at low,
+# middle and high codes, the last inside the range at -8 % of full scale. The short ones are read at the first
+# strobes, where the ramp has only just started: at each strobe whose preamplifier output changes sign between
+# two of them, the threshold lies where a straight line through their two readings crosses zero. At every corner
+# 0.1 ns reads code 0 and 0.6 ns code 3 or more, so the first three strobes each find their pair. A CHARGE pulse
+# under about 0.2 ns reaches the stage's switch as a runt and holds far less than the stage's line, so the short
+# levels lie close together there. With 0.1, 0.2, 0.3, 0.45 and 0.6 ns the end of code 0 came out about 0.04 ns
+# earlier than in the channel at tt.
+SHORT_WIDTHS_NS = (0.1, 0.15, 0.2, 0.3, 0.45, 0.6)
+LINE_WIDTHS_NS = (1.25, 9.5, 17.5)
+WIDTHS_NS = SHORT_WIDTHS_NS + LINE_WIDTHS_NS
+FIRST_STROBES = 3
 # The held node goes on rising for about 100 ns after CHARGE falls, by 4 mV at code 8 and 28 mV at code 112 at tt,
 # as the comparator's follower catches up and its gate-source capacitance returns its charge, and it creeps by a
 # few tenths of a mV for a microsecond more. Each level is therefore held 200 ns and read just before the
@@ -192,9 +202,18 @@ class Level:
 
 
 @dataclasses.dataclass
+class ShortLevel:
+    """A short charge read at the first strobes: the preamplifier output just ahead of each of them."""
+    width_ns: float
+    held_v: float
+    preamp: list
+
+
+@dataclasses.dataclass
 class StageRun:
     pedestal_v: float
     levels: list
+    shorts: list
     reference: numpy.ndarray
 
 
@@ -238,17 +257,21 @@ def analyse(path, stage, rounds, vdd):
     comp = column(wave, "comp")
     preamp = column(wave, PREAMP[0]) - column(wave, PREAMP[1])
 
-    pedestals, levels = [], []
+    pedestals, levels, shorts = [], [], []
     for one in rounds:
         pedestals.append(value(time, held, edge_ns(one.release_edge + 3)))
+        held_v = value(time, held, one.unpark_ns - 1.0)
+        if one.width_ns in SHORT_WIDTHS_NS:
+            readings = [value(time, preamp, edge_ns(one.frame_edge + 8 + k) - PREAMP_LEAD_NS) for k in range(FIRST_STROBES)]
+            shorts.append(ShortLevel(one.width_ns, held_v, readings))
+            continue
         when, delay, clamped = threshold(time, comp, preamp, one, vdd)
-        levels.append(Level(one.width_ns, value(time, held, one.unpark_ns - 1.0), one.unpark_ns - 1.0, when, one.ramp_ns,
-                            one.charge_end_ns, delay, clamped))
+        levels.append(Level(one.width_ns, held_v, one.unpark_ns - 1.0, when, one.ramp_ns, one.charge_end_ns, delay, clamped))
 
     last = rounds[-1]
     steps = numpy.arange(RAMP_EDGES * TABLE_STEPS_PER_EDGE + 1) * CLK_NS / TABLE_STEPS_PER_EDGE
     reference = numpy.array([value(time, vref, last.ramp_ns + step) for step in steps])
-    return StageRun(float(numpy.mean(pedestals)), levels, reference)
+    return StageRun(float(numpy.mean(pedestals)), levels, shorts, reference)
 
 
 def stage_line(widths_ns, held_v, pedestal_v):
@@ -268,6 +291,25 @@ def reference_at(reference, t_ns):
     if not 0 <= t_ns <= steps[-1]:
         raise MeasurementError(f"{t_ns:.2f} ns is outside the reference table")
     return float(numpy.interp(t_ns, steps, reference))
+
+
+def first_strobe_widths(shorts, strobes=FIRST_STROBES):
+    """Charge time at which each of the first strobes turns from high to low, from the short levels' preamplifier
+    readings. The output falls as the held level rises past VREF, so strobe k's threshold lies between the two
+    neighbouring levels whose readings go from positive to negative, on a straight line through them."""
+    ordered = sorted(shorts, key=lambda one: one.width_ns)
+    if len(ordered) < 2:
+        raise MeasurementError("the first strobes need two or more short levels")
+    found = []
+    for k in range(strobes):
+        pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] > 0 >= high.preamp[k]]
+        if len(pairs) != 1:
+            raise MeasurementError(f"strobe {k}'s preamplifier output changes sign {len(pairs)} times over the short "
+                                   f"levels: {[round(one.preamp[k], 4) for one in ordered]}")
+        low, high = pairs[0]
+        fraction = low.preamp[k] / (low.preamp[k] - high.preamp[k])
+        found.append((k, low.width_ns + fraction * (high.width_ns - low.width_ns)))
+    return found
 
 
 def offset_at(offsets, volts):
@@ -345,6 +387,11 @@ def combine(runs, droops):
             line = run.pedestal_v + slope * (one.width_ns - delay)
             held = line + droops[stage] * (one.threshold_ns - one.charge_end_ns) * 1e-3
             offsets.append((line, reference_at(reference, one.threshold_ns - one.ramp_ns) - held))
+        # Strobe k decides k + 1 CLK periods after the ramp starts. The short charges are read against the line
+        # too, so Voff there also takes in how far a short charge falls short of it.
+        for k, width in first_strobe_widths(run.shorts):
+            line = run.pedestal_v + slope * (width - delay)
+            offsets.append((line, reference_at(reference, (k + 1) * CLK_NS) - line))
         parameters.offsets[stage] = sorted(offsets)
         parameters.decision_ns = max(parameters.decision_ns, *(one.decision_ns for one in run.levels))
     return parameters

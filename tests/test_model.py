@@ -206,3 +206,34 @@ def test_fit_rounds_as_the_channel_leaves_a_stage():
         assert one.unpark_ns - one.charge_end_ns > 32 * fit.CLK_NS
     # the last conversion runs the reference to edge 137
     assert rounds[-1].end_edge - rounds[-1].frame_edge == 138
+
+
+# First strobes of the fit
+
+def short(width, *readings):
+    return fit.ShortLevel(width, 0.0, list(readings))
+
+
+def test_first_strobe_widths_known_answer():
+    # Strobe 0 crosses three quarters of the way from 0.1 to 0.35 ns, strobes 1 and 2 between 0.35 and 0.6 ns.
+    shorts = [short(0.1, 0.03, 0.06, 0.09), short(0.35, -0.01, 0.02, 0.05), short(0.6, -0.05, -0.02, -0.05)]
+    found = dict(fit.first_strobe_widths(shorts))
+    assert found[0] == pytest.approx(0.2875)
+    assert found[1] == pytest.approx(0.475)
+    assert found[2] == pytest.approx(0.35 + 0.25 * 0.5)
+    # the order in which the levels come does not matter
+    assert dict(fit.first_strobe_widths(shorts[::-1])) == pytest.approx(found)
+
+
+def test_first_strobe_widths_fail_on_a_swapped_sign():
+    shorts = [short(0.1, -0.03, -0.06, -0.09), short(0.35, 0.01, -0.02, -0.05), short(0.6, 0.05, 0.02, 0.05)]
+    with pytest.raises(MeasurementError, match="strobe 0"):
+        fit.first_strobe_widths(shorts)
+
+
+def test_first_strobe_widths_fail_without_a_crossing():
+    shorts = [short(0.1, 0.03, 0.06, 0.09), short(0.35, 0.01, 0.02, 0.05), short(0.6, 0.005, -0.02, -0.05)]
+    with pytest.raises(MeasurementError, match="strobe 0"):
+        fit.first_strobe_widths(shorts)
+    with pytest.raises(MeasurementError, match="two or more"):
+        fit.first_strobe_widths(shorts[:1])
