@@ -26,7 +26,9 @@ CODE1[6:0], CODE2[6:0]   output    Gray code banks of stage 1 and stage 2
 HIT1, HIT2               output    high when the bank's stage took an EVENT in its window
 ======================== ========= =====================================================================
 
-Operating conditions are -20 to 85 C and 1.7 to 1.9 V on both supplies.
+Operating conditions are -20 to 85 C and 1.7 to 1.9 V on both supplies. After power-up, and after IREF returns
+from a loss, the bias takes microseconds to settle, because IREF alone charges the long PMOS gates on VBP and on
+the comparator's follower bias. Codes taken before then are wrong, with HIT high, and must be discarded.
 
 Timing of a frame
 -----------------
