@@ -295,21 +295,30 @@ def reference_at(reference, t_ns):
 
 def first_strobe_widths(shorts, strobes=FIRST_STROBES):
     """Charge time at which each of the first strobes turns from high to low, from the short levels' preamplifier
-    readings. The output falls as the held level rises past VREF, so strobe k's threshold lies between the two
-    neighbouring levels whose readings go from positive to negative, on a straight line through them."""
+    readings, and the strobes that no two short levels straddle.
+
+    The output falls as the held level rises past VREF, so strobe k's threshold lies between the two neighbouring
+    levels whose readings go from positive to negative, on a straight line through them. A strobe whose readings
+    all have one sign has its threshold outside the short levels, as when an offset puts it below the shortest
+    charge, and gives no point. A reading that rises with the charge fails.
+    """
     ordered = sorted(shorts, key=lambda one: one.width_ns)
     if len(ordered) < 2:
         raise MeasurementError("the first strobes need two or more short levels")
-    found = []
+    found, outside = [], []
     for k in range(strobes):
-        pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] > 0 >= high.preamp[k]]
-        if len(pairs) != 1:
-            raise MeasurementError(f"strobe {k}'s preamplifier output changes sign {len(pairs)} times over the short "
-                                   f"levels: {[round(one.preamp[k], 4) for one in ordered]}")
-        low, high = pairs[0]
+        readings = [round(one.preamp[k], 4) for one in ordered]
+        falls = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] > 0 >= high.preamp[k]]
+        rises = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] <= 0 < high.preamp[k]]
+        if rises or len(falls) > 1:
+            raise MeasurementError(f"strobe {k}'s preamplifier output does not fall once over the short levels: {readings}")
+        if not falls:
+            outside.append(k)
+            continue
+        low, high = falls[0]
         fraction = low.preamp[k] / (low.preamp[k] - high.preamp[k])
         found.append((k, low.width_ns + fraction * (high.width_ns - low.width_ns)))
-    return found
+    return found, outside
 
 
 def offset_at(offsets, volts):
@@ -389,7 +398,10 @@ def combine(runs, droops):
             offsets.append((line, reference_at(reference, one.threshold_ns - one.ramp_ns) - held))
         # Strobe k decides k + 1 CLK periods after the ramp starts. The short charges are read against the line
         # too, so Voff there also takes in how far a short charge falls short of it.
-        for k, width in first_strobe_widths(run.shorts):
+        found, outside = first_strobe_widths(run.shorts)
+        for k in outside:
+            print(f"note: stage {stage}: the short charges do not straddle strobe {k}'s threshold, which gives no point")
+        for k, width in found:
             line = run.pedestal_v + slope * (width - delay)
             offsets.append((line, reference_at(reference, (k + 1) * CLK_NS) - line))
         parameters.offsets[stage] = sorted(offsets)

@@ -217,12 +217,14 @@ def short(width, *readings):
 def test_first_strobe_widths_known_answer():
     # Strobe 0 crosses three quarters of the way from 0.1 to 0.35 ns, strobes 1 and 2 between 0.35 and 0.6 ns.
     shorts = [short(0.1, 0.03, 0.06, 0.09), short(0.35, -0.01, 0.02, 0.05), short(0.6, -0.05, -0.02, -0.05)]
-    found = dict(fit.first_strobe_widths(shorts))
+    found, outside = fit.first_strobe_widths(shorts)
+    found = dict(found)
+    assert outside == []
     assert found[0] == pytest.approx(0.2875)
     assert found[1] == pytest.approx(0.475)
     assert found[2] == pytest.approx(0.35 + 0.25 * 0.5)
     # the order in which the levels come does not matter
-    assert dict(fit.first_strobe_widths(shorts[::-1])) == pytest.approx(found)
+    assert dict(fit.first_strobe_widths(shorts[::-1])[0]) == pytest.approx(found)
 
 
 def test_first_strobe_widths_fail_on_a_swapped_sign():
@@ -231,9 +233,18 @@ def test_first_strobe_widths_fail_on_a_swapped_sign():
         fit.first_strobe_widths(shorts)
 
 
-def test_first_strobe_widths_fail_without_a_crossing():
-    shorts = [short(0.1, 0.03, 0.06, 0.09), short(0.35, 0.01, 0.02, 0.05), short(0.6, 0.005, -0.02, -0.05)]
+def test_first_strobe_widths_fail_on_a_garbled_reading():
+    # down, up and down again over the levels
+    shorts = [short(0.1, 0.03), short(0.2, -0.01), short(0.3, 0.02), short(0.45, -0.04)]
     with pytest.raises(MeasurementError, match="strobe 0"):
-        fit.first_strobe_widths(shorts)
+        fit.first_strobe_widths(shorts, strobes=1)
     with pytest.raises(MeasurementError, match="two or more"):
-        fit.first_strobe_widths(shorts[:1])
+        fit.first_strobe_widths(shorts[:1], strobes=1)
+
+
+def test_first_strobe_outside_the_short_levels_gives_no_point():
+    # An offset that puts strobe 0's threshold below the shortest charge and strobe 2's above the longest
+    shorts = [short(0.1, -0.01, 0.03, 0.09), short(0.35, -0.04, -0.01, 0.05), short(0.6, -0.08, -0.05, 0.01)]
+    found, outside = fit.first_strobe_widths(shorts)
+    assert outside == [0, 2]
+    assert dict(found) == pytest.approx({1: 0.1 + 0.25 * 0.75})
