@@ -12,6 +12,12 @@ conducts, and three transistors (Mp1 onto Cs, Mp2 onto a dump node held by an Ib
 half-size dummy) steer it, so the source's drain node sits at the same voltage in both states and only Mp1's
 channel charge reaches Cs.
 
+The comparator reads each held node through a PMOS follower and VREF through four, into two steered NMOS
+preamplifier pairs and a strobed latch. Two currents switch at the edge that starts the reference's current,
+so the lag of the reference path builds up and is cancelled together from the first strobe on: a feed takes
+over the charging of the reference followers' outputs, and a small lead moves from the held side's load to the
+reference side's.
+
 ## Block diagram
 
 ```
