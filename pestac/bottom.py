@@ -69,16 +69,18 @@ def brackets(probes):
 
 def next_delays(probes):
     """Delays to try next on one stage: above the longest probe while code TOP_CODE is not reached, and the middle of
-    every bracket wider than the resolution. A bracket that ends below SHORTEST_NS is left as it is."""
+    every bracket wider than the resolution. A bracket whose middle lies below SHORTEST_NS is tried at SHORTEST_NS
+    once and then left as it is."""
     wanted = []
+    tried = [delay for delay, _ in probes]
     for bracket in brackets(probes):
         if bracket.high is None:
-            delay = max(delay for delay, _ in probes) + (GRID_NS[1] - GRID_NS[0])
+            delay = max(tried) + (GRID_NS[1] - GRID_NS[0])
         elif bracket.width > RESOLUTION_NS and bracket.high > SHORTEST_NS:
             delay = max((bracket.low + bracket.high) / 2, SHORTEST_NS)
         else:
             continue
-        if all(abs(delay - other) > RESOLUTION_NS / 4 for other in wanted):
+        if all(abs(delay - other) > RESOLUTION_NS / 4 for other in wanted + tried):
             wanted.append(delay)
     return sorted(wanted)
 

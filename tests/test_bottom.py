@@ -77,6 +77,16 @@ def test_search_reaches_code_three_above_the_grid():
     assert bottom.widths(probes[1])["code2"] == pytest.approx((0.85 - 0.7) / LSB, abs=2 * bottom.RESOLUTION_NS / LSB)
 
 
+def test_code_zero_below_the_shortest_probe_is_tried_once():
+    # Code 0 ends at 0.05 ns, below the shortest photon that the bench places.
+    edges = [0.05, 0.2, 0.35, 0.5]
+    # The SPAD puts the measured delays 0.1 ps above the programmed ones, as the channel does at tt.
+    probes = bottom.search(channel({1: edges, 2: IDEAL}, spad_ns=-0.0001))
+    shortest = [delay for delay, _ in probes[1] if abs(delay - bottom.SHORTEST_NS) < bottom.RESOLUTION_NS / 4]
+    assert len(shortest) == 1
+    assert bottom.widths(probes[1])["code0"] == pytest.approx(bottom.SHORTEST_NS / LSB, abs=0.001)
+
+
 def test_falling_code_fails():
     with pytest.raises(MeasurementError, match="falls"):
         bottom.brackets([(0.1, 0), (0.2, 2), (0.3, 1)])
