@@ -223,3 +223,20 @@ the bench alone, so the time of a passing run was not measured. The three change
 side configurations, the model bench in three decks, the code-density test in Verilator) are kept. What is
 left is the channel bench's 33 runs of about 11 to 16 minutes each on a full machine, against about 7 when
 the machine is half idle.
+
+Bottom codes
+------------
+
+The bottom_codes bench searches the delays at which each stage's code leaves 0, 1 and 2 on the whole channel
+with the extracted core, at every corner. Its runs are three frames long, up to five side by side in a step,
+and a search takes four to six steps. At tt it took 17 CPU-minutes and 6 minutes of wall time alone
+(``time signoff sim signoff/pestac.toml bottom_codes --corner tt``, on the comparator before its lead was
+steered); ss_cold and ff_hot were not timed alone.
+
+A run of ``.ci/run`` in a fresh clone of commit e705f8a, with the bottom_codes bench in, took 38 minutes
+(2,320 s, 268 CPU-minutes of user time) with no other work on the machine. The channel configuration's rows
+took 1,940 s and its four planted faults 372 s, with the crossings (430 s) and ramp core configurations beside
+it. A run of commit 5afdb89 just before took 38 minutes as well. Each channel run at tt took 2.4 minutes alone
+on the machine that day (``signoff sim signoff/pestac.toml channel --corner tt``), against about 12 minutes a
+run in the CI runs above. The change adds work rather than removes it, so the shorter time comes from the
+machine, which was not looked into further. The specification's 30-minute aim is still missed.

@@ -110,6 +110,13 @@ slope ratios are 41.5 to 42.0 and the held range at most 0.543 V. The four misse
 ``make crossings`` was run again on this design and its output is in results/crossings.md. The block tables
 below are still those of commit 4b6069d.
 
+The comparator's lead was then steered at the ramp's start edge and given a feed and a centring unit (design
+notes, "Code 0 three LSB wide at the first strobes"). In the CI run of commit e705f8a the rows that CI judges
+at one crossing read comparator_error 7.45 mV at ss_cold_1v7_low_rc, nearly all of it the centring unit,
+core_droop 1.03 mV there, and core_reference_reset 0.85 and 2.14 mV at ss_cold_1v7_low_rc and ff_hot_1v7.
+Every other row of the configuration is met. ``make crossings`` was not run again on this design, so the
+other crossings of these rows and results/crossings.md are still those of the design before.
+
 Bias
 ~~~~
 

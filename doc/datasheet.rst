@@ -94,26 +94,26 @@ and C). The margin is the worst distance to the limit over the columns shown.
    * - largest \|code − delay/LSB\| at 2 and 18 ns
      - ≤ 4 LSB at tt, ≤ 12 at every corner
      -
-     - 3.94 LSB
-     - 0.67 LSB
-     - 0.65 LSB
-     - 1.49 LSB
-     - 3.33 LSB
+     - 4.94 LSB
+     - 0.94 LSB
+     - 1.65 LSB
+     - 0.92 LSB
+     - 3.06 LSB extracted; schematic over by 0.94 LSB
    * - full-scale range, stage 1 / stage 2
      - 18.4 to 21.6 ns
      -
-     - 19.27 / 19.38 ns
+     - 19.46 / 19.38 ns
      - 19.88 / 19.92 ns
-     - 19.77 / 19.81 ns
-     - 20.20 / 20.24 ns
-     - 1.36 ns
+     - 19.69 / 19.77 ns
+     - 20.12 / 20.16 ns
+     - 1.29 ns
    * - INL at seven delays, stage 1 / stage 2
      - ≤ 2 LSB
      -
-     - 0.57 / 0.43 LSB
+     - 0.29 / 0.43 LSB
      - 0.54 / 0.71 LSB
-     - 0.44 / 0.64 LSB
-     - 0.47 / 1.14 LSB
+     - 0.43 / 0.43 LSB
+     - 0.53 / 1.14 LSB
      - 0.86 LSB
    * - rms timing noise, estimate from .noise
      - ≤ 40 ps (stretch ≤ 20)
@@ -121,32 +121,32 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 17.5 ps
      - 19.6 ps
      - 20.6 ps
-     - 18.7 ps
+     - 18.8 ps
      - 19.4 ps (stretch: -0.6 ps)
    * - code spread, 30 mismatch samples, stage 1 at 2 / 18 ns; stage 2
      - ≤ 1.5 LSB at tt
      -
      - not run
-     - 0.50 / 1.12; 0.72 / 1.16 LSB
+     - 0.60 / 1.00; 0.55 / 1.00 LSB
      -
      -
-     - 0.34 LSB
+     - 0.50 LSB
    * - average analog power at 500 k/s
      - ≤ 160 uW at tt
      -
-     - 128.4 uW
-     - 128.6 uW
+     - 131.0 uW
+     - 131.2 uW
      -
      -
-     - 31.4 uW
+     - 28.8 uW
    * - DNL over all 128 codes, code density
      - ≤ 0.8 LSB
-     - 0.188 / 0.156 / 0.215 LSB (tt / ss_cold / ff_hot)
+     - 0.262 / 0.414 / 0.320 LSB (tt / ss_cold / ff_hot)
      -
      -
      -
      -
-     - 0.585 LSB
+     - 0.386 LSB
    * - model code against channel code, seven delays each stage
      - ≤ 1 LSB at tt
      - 1 LSB
@@ -183,17 +183,26 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 18.4 to 21.6 ns
      -
      - not run
-     - 19.75 ns
-     - 19.64 ns
-     - 19.90 ns
-     - 1.24 ns
+     - 19.77 ns
+     - 19.66 ns
+     - 19.92 ns
+     - 1.26 ns
+   * - width of code 0, wider stage; narrowest width that codes 1 and 2 can have
+     - ≤ 1.8 LSB; ≥ 0.2 LSB
+     -
+     - 0.99; 0.12, 0.48 LSB
+     - 1.11; 0.36, 0.48 LSB
+     - 1.08; 0.48, 0.48 LSB
+     - 0.92; 0.48, 0.60 LSB
+     - 0.16 LSB extracted; schematic under by 0.08 LSB
 
-The extracted, model agreement, logic, flow and gate-level figures and the core's own range are from the run
-of ``.ci/run`` in a fresh clone of commit b914142. That run failed on the code-density bench, which lost one
-photon on a STOP edge (design notes, section Conversion logic). The DNL figures are from ``signoff sim
-signoff/pestac.toml code_density --corner CORNER`` at each corner after the bench was mended, and the whole
-CI was not run again. The schematic column is one run of ``signoff sim signoff/pestac.toml channel power noise
-linearity --corner tt --samples 0 --schematic`` on the same circuit. Open and listed in the pending list: the
+The extracted, model, logic, flow and gate-level figures and the core's own range are from the run of
+``.ci/run`` in a fresh clone of commit e705f8a. The schematic column is one run of ``signoff sim
+signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0 --schematic`` on the same
+circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns.
+Function and the bottom codes are judged on the extracted core. The schematic core is about 3 % steeper,
+because the reference's ratio trim was sized on the extraction, which puts its function figure over the limit,
+and on it stage 2's code 1 is only known to be at least 0.12 LSB wide. Open and listed in the pending list: the
 gate-level code errors (two photons 0.2 ns after a falling STOP that read 127 at the slow corner, because the
 routed CHARGE_REF rises late, design review case 32), the routed CHARGE width at the slow corner, and the
 stretch noise row at ss_cold.

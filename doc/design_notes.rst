@@ -139,6 +139,14 @@ Code-density bench lost a photon on a STOP edge
    (``build/sim/cd4-tt``, 4.5 CPU-minutes), against 0.1836 before the replica timing, and the model bench
    gave the same 14 codes and an agreement of 1 LSB (``build/sim/ag4-tt``).
 
+Planted dnl fault not caught after the fit got its short charges
+   In the CI run of 5afdb89 the pair_reference_width fault, which moves every code up by two to three LSB,
+   left no short charge deciding high at the first strobes. The fit then stopped with an error that no
+   strobe's preamplifier output changed sign over the short levels, the dnl row had no value at any corner,
+   and signoff did not count the fault as caught. A strobe whose readings all have one sign now gives the fit
+   no point and a printed note, and only readings that rise with the charge fail. With the fault the
+   code-density test now reads 3.57 to 3.91 LSB, and CI caught it.
+
 Comparator and drivers
 ----------------------
 
@@ -333,6 +341,10 @@ Bottom-code search lost its aim at ss_cold
    the next one. Their 19.7 ns of aim error went into the mean that aims the later probes, which then landed
    at 4.8 to 12.3 ns. The aim error is now taken within half a STOP period, so such a photon tells the SPAD's
    delay as the others do.
+
+   On the schematic core at tt stage 1's code 0 ends below the shortest photon that the bench places (0.08 ns),
+   and the search tried 0.08 ns six times, once in every step, because the bracket's middle was put back to
+   0.08 ns each time. A delay already tried is now not tried again.
 
 Ramp benches read the settled held level
    With the comparator as its load, ramp_core read the droop from 10 ns after the charge, while the held

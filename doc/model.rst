@@ -74,6 +74,14 @@ and 0.3 mV at code 60, which the model does not show. The hold run, with CLK at 
 over that time, and its droop is taken from 1 us on. A photon within about 100 ns of the end of a frame is
 converted before its level has settled, which the model does not show either.
 
+While the other stage converts, the observing stage's floating held node follows VREF through the comparator's
+pairs and its own follower. In a channel run at tt with the held node saved (extracted core, a scratch copy of
+the bottom_codes deck, not kept) it rose 1.8 mV while the other stage's ramp climbed to 425 mV, fell by 22 mV
+when the reference was reset, and came back over about 60 ns to 1.25 mV below where it had been. The fit's
+one-stage runs have no such history, so for a photon taken during or just after the other stage's conversion
+the model holds up to about 1 mV less or more than the channel does. That is most of the difference in code
+0's width at tt below.
+
 Benches
 -------
 
@@ -110,105 +118,93 @@ Results
 -------
 
 The figures below are the model's, fitted on the extracted ramp core with the comparator, gate drivers and clock
-buffer as schematics. Each code-density figure is from one run of
-``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1 --samples 0`` (out folders
-``build/sim/cd3-tt``, ``build/sim/cd3-ss_cold`` and ``build/sim/cd3-ff_hot``), on the code of commit 269e513.
+buffer as schematics, from the run of ``.ci/run`` in a fresh clone of commit e705f8a (code_density at each
+corner). The fit's six Voff points are those of strobes 0, 1 and 2 and of codes 8, 60 and 112.
 
-========================== ======== ======== ========
-figure                     tt       ss_cold  ff_hot
-========================== ======== ======== ========
-dnl_lsb (limit 0.8)        0.184    0.156    0.215
-DNL of code 0, stage 1     +0.184   +0.051   +0.004
-DNL of code 1, stage 1     −0.176   −0.152   −0.215
-DNL of code 127, stage 1   −0.180   −0.051   +0.012
-fitted LSB, stage 1 (ps)   156.16   155.40   157.60
-slope, stage 1 (uV/ps)     20.99    18.66    23.66
-pedestal, stage 1 (mV)     −4.27    −3.46    −5.26
-t_d, stage 1 (ps)          +30.2    +6.1     +25.2
-Voff at code 8 (mV)        −0.21    −0.24    +0.29
-Voff at code 60 (mV)       +0.80    +0.11    +1.82
-Voff at code 112 (mV)      +1.81    +1.37    +2.72
-droop, stage 1 (mV/us)     +0.024   +0.022   +0.052
-decision delay (ns)        1.04     1.31     0.75
-CPU-minutes                4.9      5.0      5.0
-========================== ======== ======== ========
+============================= ================ ================ ================
+figure                        tt               ss_cold          ff_hot
+============================= ================ ================ ================
+dnl_lsb (limit 0.8)           0.262            0.414            0.320
+DNL of code 0, stage 1 / 2    −0.215 / −0.227  +0.031 / +0.031  −0.297 / −0.305
+DNL of code 127, stage 1      +0.219           −0.031           +0.305
+largest inner DNL, stage 1    0.262            0.402            0.320
+fitted LSB, stage 1 (ps)      155.47           154.23           156.70
+slope, stage 1 (uV/ps)        20.99            18.66            23.64
+pedestal, stage 1 (mV)        −4.39            −3.56            −5.39
+t_d, stage 1 (ps)             +24.0            +2.0             +16.5
+Voff at strobes 0, 1, 2 (mV)  2.38, 3.35, 3.89 1.00, 2.33, 3.28 2.86, 4.12, 5.06
+Voff at codes 8, 60, 112 (mV) 5.58, 6.54, 7.67 4.62, 5.04, 6.43 7.30, 8.59, 9.73
+droop, stage 1 (mV/us)        +0.025           +0.022           +0.053
+decision delay (ns)           1.00             1.30             0.73
+============================= ================ ================ ================
 
-With the replica stop timing of the logic merged, a photon whose EVENT falls on a falling STOP no longer
-pulses CHARGE in zero-delay RTL, so the model bench now takes a photon on the rise of the logic's photon
-flip-flop. The same runs then read 0.1875, 0.1562 and 0.2148 LSB (``build/sim/cd4-tt`` and ``build/sim/cd4-x``),
-because the photons on a STOP edge now count as code 0.
+Voff is about 6 mV in the middle of the range because the comparator's centring unit makes it decide late on
+purpose (``spice/comparator.spice``), and it is 2 to 3 mV lower at the first strobes because a short charge
+holds less than the stage's line and Voff takes that in. Codes 1 and 2 are the narrowest at every corner
+(DNL about −0.25 at tt, −0.40 at ss_cold and −0.31 at ff_hot), as on transistors, where the bottom_codes bench
+finds them 0.6 to 0.7 LSB wide. Stage 2 reads within 0.02 of stage 1 everywhere.
 
-Code 1 is the narrowest inner code at every corner. At tt VREF climbs 2.68 mV from strobe 8 to strobe 9 against
-3.31 mV a count in mid-ramp (fitted reference table), as the reference and its followers start. Stage 2 reads
-within 0.02 of stage 1 everywhere.
+The model's code 0 against the transistor channel's, in LSB, is below. The transistor figures are the
+bottom_codes bench's brackets from the same CI run, so each is a range of 0.02 ns.
 
-Each CPU figure is user plus system time from ``/usr/bin/time`` around the ``signoff sim`` command, with the
-machine's 8 cores shared with other runs (load about 7). Of the 4.9 minutes at tt, the fit took about 4 (two stage
-runs of about 2 minutes each and a hold run of 6 s), the Verilator build 20 s, the 65,536 conversions in
-Verilator about 6 s on each of the two processes, and the Icarus check 2 s. With the whole test in Icarus, the
-bench took 8.6 CPU-minutes at tt (``build/sim/cd-tt``, commit 2b075df, load below 1),
-of which the conversions were about 3 minutes on each process. Both parts of the tt run above were also run in
-Icarus by hand, with the same program, parameter file and photons (``vvp -n`` on ``pestac_model.vvp`` in its run
-folder, 2.7 CPU-minutes a part), and gave the same codes as Verilator for all 65,536 photons.
+=============== ================ ===============================
+corner          model, stage 1/2 transistors, stage 1 / stage 2
+=============== ================ ===============================
+tt              0.79 / 0.77      0.99 to 1.11 / 0.87 to 0.99
+ss_cold         1.03 / 1.03      0.95 to 1.08 / 0.83 to 0.95
+ff_hot          0.70 / 0.70      0.82 to 0.92 / 0.62 to 0.72
+=============== ================ ===============================
+
+At ss_cold and ff_hot the model's code 0 lies within or next to the transistors' ranges. At tt it is 0.1 to 0.3
+LSB narrower, most of it from the observing stage's held node following VREF (above), which the fit's one-stage
+runs do not have. Before the fit had its short charges the model gave code 0 a DNL of +0.18 at tt while the
+transistors' code 0 was 3.15 LSB wide.
 
 Agreement with the channel
 --------------------------
 
-The agreement figure is from one run of ``signoff sim signoff/pestac.toml model --corner tt -j 1 --samples 0``
-(out folder ``build/sim/ag2-tt``) on the code of commit 269e513, 26.2 CPU-minutes and 23.7 minutes of wall
-time. The delays are those measured at the channel's pins. agreement_lsb is 1 against the limit of 1, so the row
-is met with no margin. That run had the channel in one deck of 14.96 us. With the three decks
-(``build/sim/ag3-tt``, 27.5 CPU-minutes and 10.8 minutes of wall time) every channel and model code in the table
-below came out the same.
+The agreement figure is from the run of ``.ci/run`` in a fresh clone of commit e705f8a. The delays are those
+measured at the channel's pins. agreement_lsb is 1 against the limit of 1, so the row is met with no margin.
 
 =========== ======== ======== ======== ======== ======== ======== ========
 delay (ns)  0.996    3.808    6.620    9.433    12.246   15.058   17.871
 =========== ======== ======== ======== ======== ======== ======== ========
-channel, 1  6        24       42       60       78       96       115
-model, 1    6        24       42       60       78       96       114
-channel, 2  6        24       42       60       78       97       114
-model, 2    6        24       42       60       78       96       114
+channel, 1  7        25       43       61       79       97       115
+model, 1    7        25       43       61       79       97       115
+channel, 2  7        25       43       61       79       98       114
+model, 2    7        25       43       61       79       97       115
 =========== ======== ======== ======== ======== ======== ======== ========
 
-The model's own crossing, where V + Voff(V) meets the reference table, lies 0.34 to 0.49 LSB from the nearest
-code edge at all 14 delays (worked out from the run's parameter file), so no model code here hangs on a small
-error. Two conversions of the channel differ from it.
+Two conversions of stage 2 differ by one code. Stage 2 at 15.06 ns starts its conversion while stage 1 is
+charged for the next photon at edge 1 of the same frame, so the charge spans the pair's unpark at edge 4
+(design review case 31). Stage 2 at 17.87 ns reads one code lower than stage 1 on the channel, while the
+model, whose stages differ by less than 0.02 LSB, gives both 115. In the run before the comparator's lead was
+steered, stage 2 at 15.06 ns and stage 1 at 17.87 ns differed.
 
-- Stage 2 at 15.06 ns reads 97 and the model 96. That conversion starts while stage 1 is charged for the next
-  photon, which arrives at edge 1 of the same frame, so the charge spans the pair's unpark at edge 4. A copy of the
-  agreement deck with only the photons of frames 10 to 12, moved to frames 0 to 2, read 97 again (``signoff sim``
-  from a scratch configuration, not kept). With the last photon moved to edge 40 it read 96. A charge at the start of the other stage's conversion moves its code, and
-  the model has no such coupling between the stages (schematic comparator on the extracted core, tt).
-- Stage 1 at 17.87 ns reads 115 and the model 114. The same copy of the deck read 114 for it, with the photon at
-  edge 1 or edge 40, so the channel's code there depends on frames further back. The model's crossing sits
-  0.43 LSB into code 114, so the channel's lies at least 0.57 LSB above it in that run.
-
-The run before the fit's rounds were laid out as above read 61 against the channel's 60 at 9.43 ns on both
-stages (``build/sim/ag-tt``, 30.0 CPU-minutes, commit a09cded), with the same channel codes, so that fit met the
-row with the same figure of 1 but four codes off instead of two.
-
-Of the 26.2 CPU-minutes, the fit took about 3 and the Verilator build a third of a minute, so the channel run took
-about 22.5 (load about 7). The channel wrote the same waveform file, byte for byte, in both runs. The earlier model
-bench ran the linearity bench's 2 us frames over 29.15 us instead and took 50.4 CPU-minutes (commit 2242837,
-earlier comparator).
+The model bench runs the channel as three decks side by side, one for each group of delay pairs, with the fit
+beside them. In earlier runs that took 27.5 CPU-minutes and 10.8 minutes of wall time on a shared machine
+(``build/sim/ag3-tt``), against 26.2 CPU-minutes and 23.7 minutes with the channel in one deck of 14.96 us.
 
 Planted fault
 -------------
 
 ``tests/faults/pair_reference_width.patch`` leaves the reference-side input device of each preamplifier pair at
-40 um instead of 48 um. It is entered as the fault ``pair_reference_width`` with fails = "spec:dnl". The patch
-was applied with ``patch -p1`` to a copy of the tree at commit 269e513 (with its build folder, without
-build/sim), and ``signoff sim signoff/pestac.toml code_density --corner CORNER -j 1 --samples 0`` was run there.
+40 um instead of 48 um. It is entered as the fault ``pair_reference_width`` with fails = "spec:dnl". The CI run
+of commit e705f8a caught it at all three corners. The patch was also applied with ``patch -p1`` to a copy of the
+tree (with its build folder, without build/sim), and ``signoff sim signoff/pestac.toml code_density --corner
+tt,ss_cold,ff_hot --samples 0`` was run there, which gave the same dnl_lsb as CI.
 
 =========================== ======== ======== ========
 figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
-dnl_lsb, present design     0.184    0.156    0.215
-dnl_lsb, with the fault     2.234    2.406    2.473
-Voff at code 60 (mV)        +0.80    +0.11    +1.82
-Voff at code 60, fault (mV) +8.49    +7.21    +10.68
+dnl_lsb, present design     0.262    0.414    0.320
+dnl_lsb, with the fault     3.566    3.648    3.914
+Voff at code 60 (mV)        +6.54    +5.04    +8.59
+Voff at code 60, fault (mV) +14.23   +12.10   +17.10
 =========================== ======== ======== ========
 
-The pair's offset moves every code up by about two LSB, so codes 0 and 1 are never hit (DNL −1 on both
-stages) and code 127 takes 3.2 to 3.5 codes' share (DNL +2.2 to +2.5). The fit reads the shift as Voff and
-the bench runs to its end at every corner, so the fault fails the row and does not crash the bench.
+The pair's offset moves every code up by two to three LSB. No short charge then decides high at the first
+three strobes, so those strobes give the fit no point and it prints a note, the lowest codes are never hit
+(DNL −1), and code 127 takes 4.6 to 4.9 codes' share (DNL +3.6 to +3.9). The bench runs to its end at every
+corner, so the fault fails the row and does not crash the bench. In the first CI run with the short charges
+(commit 5afdb89) the fit stopped at that point instead, the row had no value, and the fault was not caught.

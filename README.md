@@ -42,30 +42,35 @@ from .noise runs.
 
 | row | limit | model | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function_corners: largest \|code − delay/LSB\| at 2 and 18 ns | ≤ 4 LSB at tt, ≤ 12 | | 3.94 | 0.67 | 0.65 | 1.49 | met |
-| fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.27 / 19.38 | 19.88 / 19.92 | 19.77 / 19.81 | 20.20 / 20.24 | met |
-| inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.57 / 0.43 | 0.54 / 0.71 | 0.44 / 0.64 | 0.47 / 1.14 | met |
-| timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.62 | 20.62 | 18.73 | met; stretch missed at ss_cold |
-| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.50, 1.12; 0.72, 1.16 | | | met |
-| power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 128.4 | 128.6 | | | met |
-| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.188 / 0.156 / 0.215 | | | | | met |
+| function_typ, function_corners: largest \|code − delay/LSB\| at 2 and 18 ns | ≤ 4 LSB at tt, ≤ 12 | | 4.94 | 0.94 | 1.65 | 0.92 | met |
+| fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.46 / 19.38 | 19.88 / 19.92 | 19.69 / 19.77 | 20.12 / 20.16 | met |
+| inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.29 / 0.43 | 0.54 / 0.71 | 0.43 / 0.43 | 0.53 / 1.14 | met |
+| timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.60 | 20.58 | 18.75 | met; stretch missed at ss_cold |
+| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.60, 1.00; 0.55, 1.00 | | | met |
+| power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 131.0 | 131.2 | | | met |
+| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.262 / 0.414 / 0.320 | | | | | met |
 | model_agreement: largest \|model − channel\| at seven delays (LSB) | ≤ 1 at tt | 1 (against extracted) | | | | | met, no margin |
 | logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | | met |
 | flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.577, 0.128 (routed) | | | met |
 | gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +23.4, +13.2, 2 (routed) | | | width and codes open |
-| core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.75 | 19.64 | 19.90 | met |
+| core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.77 | 19.66 | 19.92 | met |
+| bottom_code0: width of code 0, wider stage (LSB) | ≤ 1.8 | | 0.99 | 1.11 | 1.08 | 0.92 | met |
+| bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | 0.12, 0.48 | 0.36, 0.48 | 0.48, 0.48 | 0.48, 0.60 | met |
 
-The extracted, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh clone of
-commit b914142. That run failed on the code-density bench, which lost one photon on a STOP edge (see
-`doc/design_notes.rst`), so its dnl figures are from `signoff sim signoff/pestac.toml code_density --corner
-CORNER` after the bench was mended, and the whole CI has not been run again since. The schematic column is one
-run of `signoff sim signoff/pestac.toml channel power noise linearity --corner tt --samples 0 --schematic` on
-the same circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level figures are the
-worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a 5 % derate.
+The extracted, model, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh
+clone of commit e705f8a (38 minutes, every planted fault caught). The schematic column is one run of
+`signoff sim signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0
+--schematic` on the same circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level
+figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
+5 % derate. The bottom_codes rows are the project's own, in `signoff/pestac.toml`: the bench searches the
+delays at which each stage's code leaves 0, 1 and 2 to within 0.02 ns, so code 0's width is an upper bound
+and the widths of codes 1 and 2 are lower bounds.
 
-At 2 and 18 ns the extracted channel reads 13 and 115 (stage 1) and 12 and 115 (stage 2) at tt, against
-floor(delay/LSB) of 12 and 115. The schematic core is about 3 % steeper than the extracted one, because the
-ratio trim was sized on the extraction, which is why its codes read high (13 and 119).
+At 2 and 18 ns the extracted channel reads 13 and 116 on both stages at tt, against floor(delay/LSB) of 12 and
+115. The schematic core is about 3 % steeper than the extracted one, because the ratio
+trim was sized on the extraction, so its codes read high (14 and 120) and its code error of 4.94 LSB is over the
+4 LSB of function_typ, which CI judges on the extracted core. On the schematic core stage 1's code 0 also ends
+below the bench's shortest photon of 0.08 ns, and stage 2's code 1 is only known to be at least 0.12 LSB wide.
 
 ![Channel bench at tt](doc/channel_tt.png)
 
@@ -124,12 +129,10 @@ to edge 16 of the new frame.
 
 Every row, cell and fault of the specification is built. The whole channel converts on transistors with the
 drawn and extracted ramp core, and every transistor row is met at tt, ss_cold and ff_hot and over 30
-mismatch samples. The model meets its DNL and agreement rows, the latter with no margin, and the logic
-passes its bench and reset test and goes through the stock OpenROAD flow with positive slack. Of the
-planted faults, the clock buffer's window slip, the logic's stop-edge slip and PARK slip and the layout
-slip were caught in CI. The comparator slip aimed at the dnl row was not, because the code-density bench
-itself failed in that run. Since the bench was mended, the slip reads a DNL of 2.23 LSB at tt in a patched
-copy, against 0.19 without it, but the whole CI has not been run again.
+mismatch samples, as are the project's own rows on the bottom codes. The model meets its DNL and agreement
+rows, the latter with no margin, and the logic passes its bench and reset test and goes through the stock
+OpenROAD flow with positive slack. All four planted faults of the channel configuration and the layout fault
+were caught in CI.
 
 Still open, each in `signoff/pending` with its figure:
 
@@ -137,11 +140,11 @@ Still open, each in `signoff/pending` with its figure:
   late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the gate-level run (design
   review case 32). At the same corner the routed CHARGE width minus delay reaches +23.4 ps against 20, and
   it moves with placement.
-- The comparator decides 3 to 5 mV late against unloaded copies of its inputs, and the rest of the channel
-  about one LSB early (design review case 20), and three rows of the crossings configuration miss.
+- The comparator decides 5.9 to 8.8 mV late against unloaded copies of its inputs (design review case 20).
+  Nearly all of it is the centring unit on the held side's load, which puts the channel's codes on
+  floor(delay/LSB). Three rows of the crossings configuration miss, this one among them.
 - The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
-- CI took 77 minutes, over the 75-minute target and the specification's 30-minute aim
-  (`doc/ci_time.rst`).
+- CI took 38 minutes, over the specification's 30-minute aim (`doc/ci_time.rst`).
 
 The design's history is in `doc/design_notes.rst`, the error budget with the measured spread in
 `doc/error_budget.rst`, the reviews with the test that covers each finding in `doc/design_review.rst`, and
