@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import os
-import sys
 from pathlib import Path
 
 from pestac import decks, measure
@@ -221,8 +220,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command(main)

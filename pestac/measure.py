@@ -23,6 +23,16 @@ class MeasurementError(ValueError):
     pass
 
 
+def command(main):
+    """Run a bench command's main(): an error that a measurement, a missing key or a file raises ends it with the
+    message on stderr and exit status 1."""
+    try:
+        sys.exit(main())
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 @dataclasses.dataclass
 class Conversion:
     stage: int
