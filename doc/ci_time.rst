@@ -236,7 +236,8 @@ steered); ss_cold and ff_hot were not timed alone.
 A run of ``.ci/run`` in a fresh clone of commit e705f8a, with the bottom_codes bench in, took 38 minutes
 (2,320 s, 268 CPU-minutes of user time) with no other work on the machine. The channel configuration's rows
 took 1,940 s and its four planted faults 372 s, with the crossings (430 s) and ramp core configurations beside
-it. A run of commit 5afdb89 just before took 38 minutes as well. Each channel run at tt took 2.4 minutes alone
+it. A run of commit 5afdb89 just before took 38 minutes as well, and one of commit 637d7fb after it 40 minutes
+(2,402 s) with the same figures. Each channel run at tt took 2.4 minutes alone
 on the machine that day (``signoff sim signoff/pestac.toml channel --corner tt``), against about 12 minutes a
 run in the CI runs above. The change adds work rather than removes it, so the shorter time comes from the
 machine, which was not looked into further. The specification's 30-minute aim is still missed.

@@ -58,7 +58,8 @@ from .noise runs.
 | bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | 0.12, 0.48 | 0.36, 0.48 | 0.48, 0.48 | 0.48, 0.60 | met |
 
 The extracted, model, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh
-clone of commit e705f8a (38 minutes, every planted fault caught). The schematic column is one run of
+clone of commit e705f8a (38 minutes, every planted fault caught). A run of commit 637d7fb, which changes the
+bottom-code search's repeat guard, a shared helper and documents, gave the same figures in 40 minutes. The schematic column is one run of
 `signoff sim signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0
 --schematic` on the same circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level
 figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
