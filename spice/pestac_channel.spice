@@ -37,7 +37,7 @@ cw_reset_ref reset_ref_gate VSSA 6f
 cw_vo1 vo1 VSSA 5f
 cw_vo2 vo2 VSSA 5f
 cw_vref vref VSSA 5f
-* 100 um from the reference's gate driver to the comparator's lead switches
+* 100 um from the reference's gate driver to the comparator's lead and feed switches
 cw_lead charge_ref_gate VSSA 10f
 cw_lead_b charge_ref_gate_b VSSA 10f
 * 150 um of clock route to the latch
