@@ -1,0 +1,161 @@
+"""Terminal voltages of every channel transistor over a whole-channel run, against the range of the 1.8 V devices.
+
+The run is the whole channel on transistors, the logic in Icarus through d_cosim, with four photons: 19.5 ns on
+stage 1, then on stage 2, then 0.5 ns on each, in 160-edge frames. Every node is saved. ngspice's expanded listing
+names each MOSFET's drain, gate, source and body node, and the largest |VGS|, |VGD|, |VDS|, |VDB| and |VSB| of any
+transistor inside the channel at any time point are the figures.
+"""
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import numpy
+
+from pestac import bottom, decks, measure
+from pestac.measure import MeasurementError
+from pestac.model import stimulus
+
+SETUP_DECK = "benches/channel_setup.spice"
+FRAME_NS = 1000.0
+PHOTON_EDGE = 40
+# Longest and shortest charges on each stage: the held levels at both ends of the range, and the preamplifier
+# unbalanced both ways at the ramp's start and end.
+PHOTONS = [(0, 19.5), (1, 19.5), (2, 0.5), (3, 0.5)]
+STOP_NS = bottom.FIRST_FRAME_NS + len(PHOTONS) * FRAME_NS + measure.READ_AFTER_FRAME_NS + 5.0
+# Transistors of the channel, as the listing names them after expanding the subcircuits
+CHANNEL = "m.xchan."
+PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vdb": ("d", "b"), "vsb": ("s", "b")}
+# A MOSFET line of `listing expanded`: line number, name, drain, gate, source, body, model
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\S*)(.*)$", re.I)
+
+
+@dataclasses.dataclass
+class Worst:
+    """The largest magnitude of one terminal pair's voltage: volts, device and time in ns."""
+    pair: str
+    volts: float
+    device: str
+    time_ns: float
+
+
+def devices(text, prefix=CHANNEL):
+    """{device: (drain, gate, source, body)} of the MOSFETs whose names start with prefix, from the text of
+    ngspice's expanded listing. A device line with fewer than four nodes and a model fails, and so does a listing
+    with no such device."""
+    found = {}
+    for line in text.split("\n"):
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        name, fields = match[1].lower(), match[2].split()
+        if not name.startswith(prefix):
+            continue
+        if len(fields) < 5 or "=" in "".join(fields[:5]):
+            raise MeasurementError(f"the listing's line of {name} does not name four nodes and a model: {line.strip()[:120]}")
+        if name in found:
+            raise MeasurementError(f"the listing names {name} twice")
+        found[name] = tuple(node.lower() for node in fields[:4])
+    if not found:
+        raise MeasurementError(f"the listing names no transistor under {prefix}")
+    return found
+
+
+def read_raw(path):
+    """{vector name: values} of an ngspice binary raw file of real data. Names lose any v( ) around them and are
+    lower case. A file whose data does not fill its points fails."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: no binary data")
+    header = data[:marker].decode("ascii", "replace").split("\n")
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), value.strip())
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: the header gives no count of variables and points") from None
+    if "complex" in fields.get("flags", ""):
+        raise MeasurementError(f"{path}: complex data")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise MeasurementError(f"{path}: the header lists fewer than {count} variables")
+    names = []
+    for line in header[start:start + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise MeasurementError(f"{path}: unparsed variable line {line.strip()!r}")
+        name = parts[1].lower()
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    body = data[marker + len("Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise MeasurementError(f"{path}: {len(body)} bytes of data for {points} points of {count} variables")
+    values = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def worst(wave, found):
+    """The largest |V| of each terminal pair over the devices in found and every time point of wave, as Worst."""
+    time = wave.get("time")
+    if time is None:
+        raise MeasurementError("the run saved no time")
+
+    def node(name):
+        if name in ("0", "gnd"):
+            return numpy.zeros_like(time)
+        if name not in wave:
+            raise MeasurementError(f"the run saved no node {name}")
+        return wave[name]
+
+    result = {pair: Worst(pair, -1.0, "", 0.0) for pair in PAIRS}
+    for device, (drain, gate, source, body) in sorted(found.items()):
+        terminals = {"d": node(drain), "g": node(gate), "s": node(source), "b": node(body)}
+        for pair, (first, second) in PAIRS.items():
+            magnitude = numpy.abs(terminals[first] - terminals[second])
+            index = int(numpy.argmax(magnitude))
+            if magnitude[index] > result[pair].volts:
+                result[pair] = Worst(pair, float(magnitude[index]), device, float(time[index]) * 1e9)
+    return result
+
+
+def deck(folder, leave_out):
+    times = [stimulus.photon_ns(frame, PHOTON_EDGE, delay, FRAME_NS) for frame, delay in PHOTONS]
+    setup = decks.link_logic(folder, "\n".join(decks.inline(decks.ROOT / SETUP_DECK, leave_out)))
+    lines = ["* Pestac terminal voltages: whole channel, every node saved", *decks.header_lines(), setup,
+             stimulus.pwl(times), f".param frame_period={FRAME_NS:g}n",
+             ".control", "set num_threads=1", "option klu", f"tran 0.5n {STOP_NS:.3f}n",
+             "listing expanded > listing.txt", "set filetype=binary", "write terminals.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
+    decks.run(folder, "terminals", deck(folder, leave_out), minutes=40)
+    found = devices((folder / "listing.txt").read_text())
+    wave = read_raw(folder / "terminals.raw")
+    taken = measure.conversions(wave, float(os.environ["SIGNOFF_VDD"]))
+    print(f"* {len(found)} channel transistors, {len(wave['time'])} time points")
+    for one in taken:
+        print(f"* stage {one.stage} delay {one.delay_ns:.3f} ns code {one.code} hit {int(one.hit)}")
+    if len(taken) != len(PHOTONS) or not all(one.hit for one in taken):
+        raise MeasurementError(f"the channel took {len(taken)} photons with HIT {[one.hit for one in taken]}, not {len(PHOTONS)}")
+    figures = worst(wave, found)
+    for item in figures.values():
+        print(f"* largest |{item.pair.upper()}| {item.volts:.3f} V on {item.device} at {item.time_ns:.2f} ns")
+    (folder / "terminals.raw").unlink()
+    for item in figures.values():
+        print(f"{item.pair}_max = {item.volts:.4f}")
+    print(f"terminal_max = {max(item.volts for item in figures.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    measure.command(main)

@@ -1,0 +1,107 @@
+"""Tests of the terminal-voltage figures on small raw files and listings with known answers."""
+
+import numpy
+import pytest
+
+from pestac import terminals
+from pestac.measure import MeasurementError
+
+
+def write_raw(path, columns, points=None, names=None):
+    """An ngspice binary raw file of real data, the time first. points overrides the header's count."""
+    names = names or list(columns)
+    count = len(names)
+    rows = numpy.column_stack([columns[name] for name in columns])
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {count}", f"No. Points: {points if points is not None else rows.shape[0]}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "voltage"
+        header.append(f"\t{index}\t{name}\t{kind}")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    return path
+
+
+def listing(*lines):
+    return "\n".join(["* listing", *(f"  {100 + index} : {line}" for index, line in enumerate(lines)), ""])
+
+
+NMOS = "m.xchan.xa.msky130_fd_pr__nfet_01v8 xchan.d xchan.g xchan.s 0 xchan.xa:nshort_model l= 1.5e-01 w= 4.2e-01"
+PMOS = "m.xchan.xb.msky130_fd_pr__pfet_01v8 xchan.out xchan.in vdda vdda xchan.xb:pshort_model l= 1.5e-01 w= 8.4e-01"
+OUTSIDE = "m.xspad.xc.msky130_fd_pr__nfet_01v8 big 0 0 0 xspad.xc:nshort_model l= 1.5e-01 w= 4.2e-01"
+TIME = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+
+
+def wave(tmp_path, **extra):
+    columns = {"time": TIME,
+               # |VGS| 2.1 at 1 ns, |VGD| 1.2, |VDS| 0.9, |VDB| 1.0, |VSB| 0.1, all at one point
+               "v(xchan.d)": numpy.array([0.0, 1.0, 0.2, 0.0]),
+               "v(xchan.g)": numpy.array([0.0, 2.2, 0.4, 0.0]),
+               "v(xchan.s)": numpy.array([0.0, 0.1, 0.1, 0.0]),
+               # PMOS: gate 0.2 V below ground with the source at 1.8 V, |VGS| 2.0 at 2 ns
+               "v(vdda)": numpy.array([1.8, 1.8, 1.8, 1.8]),
+               "v(xchan.in)": numpy.array([1.8, 1.8, -0.2, 1.8]),
+               "v(xchan.out)": numpy.array([0.0, 0.0, 1.8, 0.0]),
+               "v(big)": numpy.array([0.0, 9.0, 9.0, 0.0])}
+    columns.update(extra)
+    return terminals.read_raw(write_raw(tmp_path / "run.raw", columns))
+
+
+def test_known_terminal_voltages(tmp_path):
+    found = terminals.worst(wave(tmp_path), terminals.devices(listing(NMOS)))
+    assert found["vgs"].volts == pytest.approx(2.1)
+    assert found["vgd"].volts == pytest.approx(1.2)
+    assert found["vds"].volts == pytest.approx(0.9)
+    assert found["vdb"].volts == pytest.approx(1.0)
+    assert found["vsb"].volts == pytest.approx(0.1)
+    assert found["vgs"].time_ns == pytest.approx(1.0)
+
+
+def test_worst_device_either_order(tmp_path):
+    forward = terminals.worst(wave(tmp_path), terminals.devices(listing(NMOS, PMOS)))
+    backward = terminals.worst(wave(tmp_path), terminals.devices(listing(PMOS, NMOS)))
+    assert forward == backward
+    assert forward["vgs"].volts == pytest.approx(2.1) and forward["vgs"].device.startswith("m.xchan.xa.")
+    # the PMOS gate below ground and its drain at 1.8 V: |VGD| 2.0 beats the NMOS's 1.2
+    assert forward["vgd"].volts == pytest.approx(2.0) and forward["vgd"].device.startswith("m.xchan.xb.")
+    assert forward["vdb"].volts == pytest.approx(1.8) and forward["vdb"].device.startswith("m.xchan.xb.")
+
+
+def test_devices_outside_the_channel_are_left_out(tmp_path):
+    found = terminals.devices(listing(NMOS, OUTSIDE))
+    assert list(found) == [NMOS.split()[0]]
+    assert terminals.worst(wave(tmp_path), found)["vgs"].volts == pytest.approx(2.1)
+
+
+def test_missing_node_fails(tmp_path):
+    columns = {"time": TIME, "v(xchan.d)": TIME, "v(xchan.g)": TIME}
+    run = terminals.read_raw(write_raw(tmp_path / "run.raw", columns))
+    with pytest.raises(MeasurementError, match="xchan.s"):
+        terminals.worst(run, terminals.devices(listing(NMOS)))
+
+
+def test_short_raw_data_fails(tmp_path):
+    columns = {"time": TIME, "v(xchan.d)": TIME}
+    with pytest.raises(MeasurementError, match="bytes of data"):
+        terminals.read_raw(write_raw(tmp_path / "run.raw", columns, points=5))
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(b"Title: test\nNo. Points: 4\nVariables:\nBinary:\n" + bytes(64))
+    with pytest.raises(MeasurementError, match="count"):
+        terminals.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        terminals.read_raw(tmp_path / "none.raw")
+
+
+def test_device_line_without_four_nodes_fails():
+    with pytest.raises(MeasurementError, match="four nodes"):
+        terminals.devices(listing("m.xchan.xa.msky130_fd_pr__nfet_01v8 xchan.d xchan.g l= 1.5e-01 w= 4.2e-01"))
+
+
+def test_listing_without_channel_devices_fails():
+    with pytest.raises(MeasurementError, match="no transistor"):
+        terminals.devices(listing(OUTSIDE))
