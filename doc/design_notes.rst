@@ -386,6 +386,56 @@ Ramp start moved late, then back
    below the kick already loses to VREF = 0 before the ramp starts, so codes 0 to 2 merged into code 0 (RTL
    testbench with the kick modelled). The ramp start stayed at edge 7, and the kick is matched on VREF.
 
+Comparator nodes above VDDA at every latch reset
+   The terminal_voltages row takes the largest voltage across any two terminals of any channel transistor over
+   a whole-channel run, against the 1.95 V range of the 1.8 V devices. It read 2.19, 2.01 and 2.42 V at tt,
+   ss_cold and ff_hot with the extracted core (``signoff sim signoff/pestac.toml terminal_voltages``), all in
+   the comparator, and comparator_range, the comparator alone unbalanced both ways while strobed, read 2.18,
+   2.00 and 2.40 V. Three causes:
+
+   - At each reset the side resets pulled the latch's sides to VDDA, and the tail followed to about 1.5 V
+     through the input devices (W 6, L 0.5). Their released gate charge lifted the preamplifier output whose
+     pair device carries no current, which sits at VDDA, up to 0.5 V above it. Only the 80 kOhm load pulled it
+     back.
+   - The sides' rise reached the winning decide node through the cross devices' gates and lifted it 0.2 V
+     above VDDA.
+   - In the output latch the node between a NOR gate's PMOS floated and was lifted 0.19 V above VDDA, and
+     state dipped 0.2 V below VSSA when state_b fell.
+
+   Three attempts on the preamplifier outputs, each in a scratch deck of the comparator alone at ff_hot with an
+   ideal held level (the forerunner of comparator_range):
+
+   1. An NMOS on each output with its source and drain on CLK, to hand back the input devices' charge. CLK's
+      edge moved its charge before the tail moved theirs, and the outputs spiked to 2.37 V. Taken back.
+   2. Inputs of W 3, L 0.25 (a quarter of the charge), 20 fF on each output and three IbiasN units on each
+      load, which keep both outputs 0.15 V down: 1.93 V. The units took that much headroom from the cascodes,
+      and the threshold's sigma over 30 samples at tt (comparator_offset) rose from 1.22 and 1.35 mV to 1.67 and
+      at least 1.19 mV; one sample's threshold left the bench's sweep. Taken back.
+   3. (kept) The same inputs and capacitors, and a PMOS clamp on each output whose gate sits one diode drop
+      under VDDA. At VDDA it sinks about 5 uA and takes a kick in its exponential, and near balance, 0.4 V
+      lower, it is off. Sigma 1.48 and 1.46 mV over the same samples. Inputs of W 1.5, L 0.5 kick as little,
+      but took 0.8 ns longer from the strobe to the detector at ss_cold.
+
+   The sides are no longer reset: they charge through the cross devices to a threshold under the decide nodes,
+   which takes the decide overshoot to 0.1 V. A PMOS between the decide nodes at reset and reset devices of
+   W 0.6 take it to 0.04 V. 10 fF on each detector output keeps CLK's rise through the precharge device from
+   lifting it 0.08 V. The output latch is now two keeper inverters that single NMOS devices set, reset and
+   clear, with 12 fF on each side.
+
+   comparator_range now reads 1.84, 1.75 and 1.96 V. Its largest at ff_hot is COMP 0.05 V above VDDA as it
+   falls, and with a 5 ps step the same deck reads 1.95 V with either integration method, so part of the
+   figure at the bench's step is the trapezoidal method's ringing. The comparator bench reads the decision
+   0.4 mV later at tt, 0.7 mV at ss_cold and 0.1 mV at ff_hot (worst of both pairs and three levels), and
+   from the strobe to COMP 1.19, 1.90 and 0.90 ns (0.99, 1.26 and 0.74 ns before).
+
+   In the whole channel (terminal_voltages at tt and ff_hot, which now prints each block's largest) the
+   comparator's largest is 1.86 V at tt and 1.94 V at ff_hot. The row still misses, at 1.954 V at tt and 2.07 V
+   at ff_hot, outside the comparator: in the bench's first nanosecond PARK1 and PARK2 rise from the operating
+   point's 0 V with CLK low, WINDOW falls, and the clock buffer's node between its NAND's two NMOS floats to
+   0.17 V under VSSA. In operation WINDOW moves just after a rising CLK edge, which ties that node to the
+   NAND's output, but RST_N, which is asynchronous, can park both pairs with CLK low. The gate drivers' outputs reach 1.995 V and one PMOS of the extracted core 1.956 V at
+   ff_hot. Those blocks are not mended here.
+
 Channel
 -------
 
@@ -412,6 +462,15 @@ Reset noise read as its square root
    ngspice prints the integrated noise of a .noise run as an rms voltage, and the first noise script took
    its square root again, so the reset terms read 10.9 mV. The script now takes the value as printed, and
    the stage reset term reads 118 uV against 119 uV of kT/C for the 290 fF on the held node.
+
+A channel run that never finished
+   In a ``signoff run`` of the channel configuration after the comparator's range mend, and again in
+   ``signoff sim signoff/pestac.toml bottom_codes --corner ss_cold``, the same three-frame deck of the
+   bottom_codes search (step 3, run 1) ran at full CPU for its whole 20 minutes, and the bench gave no value at
+   ss_cold. Run with signoff's .spiceinit (ngbehavior hsa, numdgt 10) the deck stops advancing between 2242.80
+   and 2242.82 ns, in a latch reset, every time; without that file, or with a print step of 0.45 instead of
+   0.5 ns, it finishes in 1.4 to 2.1 minutes (fourteen runs). The step change moved the measured delays by
+   15 ps, so it is not a fix. The cause is not found, and the bottom rows at ss_cold stay open.
 
 Layout
 ------

@@ -295,3 +295,9 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - Lead steered at ramp start; feed carries VREF followers' charging current.
      - bottom_codes rows.
+   * - 34
+     - Each latch reset lifted the idle preamplifier output 0.5 V above VDDA: 2.42 V on 1.95 V devices at
+       ff_hot.
+     - serious
+     - Smaller latch inputs, clamped outputs, no side reset, keeper output latch.
+     - terminal_voltages row; comparator_range bench.

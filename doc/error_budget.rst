@@ -98,18 +98,19 @@ term (sigma over 30 samples, tt)               budget 2 ns   measured      budge
 =============================================  ============  ============  ============  ============
 ramp core, stage 1 (start, pedestals, ratio)   0.17 LSB      0.14 LSB      0.63 LSB      0.87 LSB
 ramp core, stage 2                             0.17 LSB      0.18 LSB      0.63 LSB      0.94 LSB
-comparator threshold, stage 1 path             0.67 LSB      0.35 LSB      0.67 LSB      0.35 LSB
-comparator threshold, stage 2 path             0.67 LSB      0.31 LSB      0.67 LSB      0.31 LSB
+comparator threshold, stage 1 path             0.67 LSB      0.38 LSB      0.67 LSB      0.38 LSB
+comparator threshold, stage 2 path             0.67 LSB      0.38 LSB      0.67 LSB      0.38 LSB
 =============================================  ============  ============  ============  ============
 
 The core's figures come from an earlier version of the core_ramps deck, run from signoff/pestac.toml as
 ``signoff sim signoff/pestac.toml core_ramps --corner tt --samples 30`` with the 46 fF trim (the core's
 full-scale range has a sigma of 0.155 ns, 0.78 %), and the comparator's from ``signoff sim
-signoff/pestac.toml comparator_offset --corner tt --samples 30`` on the reworked comparator (1.35 and
-1.19 mV, of which about 0.2 mV is shared by both paths, schematic). The current ratio spreads more than the
+signoff/pestac.toml comparator_offset --corner tt --samples 30`` on the present comparator (1.48 and
+1.46 mV, schematic; 1.22 and 1.35 mV before its latch inputs were made smaller to keep every terminal voltage
+within the devices' range). The current ratio spreads more than the
 0.53 % budgeted, because the source units are 39 um², not the 60 um² that the budget assumed. With
 quantisation the root sum of squares is about 0.5 LSB at 2 ns and 1.0 LSB at 18 ns, under the 1.5 LSB of the
-spread rows. The comparator is now under the 1.5 mV that we aim at.
+spread rows. The comparator is just under the 1.5 mV that we aim at.
 
 The whole channel, with the extracted core and the reworked comparator, gives 0.50 and 1.13 LSB on stage 1
 and 0.72 and 1.16 LSB on stage 2 at 2 and 18 ns over the same 30 samples (the spread rows of the CI run of
@@ -118,7 +119,8 @@ commit 0b6b498), close to that estimate.
 The comparator's terms follow from the threshold shift that a known gate offset on one device produces in the
 same bench at tt (schematic). A follower or a pair device moves the threshold by its own offset, a latch input
 device by about a tenth of it, a latch cross device by about a twentieth, and the latch's PMOS pair by less
-than 0.02.
+than 0.02. Those fractions were measured on the latch before its inputs went from 3 to 0.75 um² and its sides
+lost their reset, and were not measured again; the latch's line below is what the 30 samples leave for it.
 
 =======================================  ===========  ============================================
 comparator term (one path, sigma)        at input     sized by
@@ -128,8 +130,9 @@ follower source current                  0.2 mV       source area
 input pair, W/L 48/1 each                0.7 mV       pair area, limited by the load it puts on the
                                                       followers
 four reference followers, shared         0.4 mV       as the held follower, averaged over four
-latch, shared                            0.35 mV      preamplifier gain of 6 to 12
-root sum of squares                      1.2 mV       30 samples gave 1.35 and 1.19 mV
+latch, shared                            0.9 mV       input area, held small by its kick on the
+                                                      preamplifier outputs; gain of 6 to 12
+root sum of squares                      1.5 mV       30 samples gave 1.48 and 1.46 mV
 =======================================  ===========  ============================================
 
 Gain error

@@ -3,9 +3,11 @@
 The run is the whole channel on transistors, the logic in Icarus through d_cosim, with four photons: 19.5 ns on
 stage 1, then on stage 2, then 0.5 ns on each, in 160-edge frames. Every node is saved. ngspice's expanded listing
 names each MOSFET's drain, gate, source and body node, and the largest |VGS|, |VGD|, |VDS|, |VDB| and |VSB| of any
-transistor inside the channel at any time point are the figures.
+transistor inside the channel at any time point are the figures. A block bench's deck can write its own raw file and
+listing, which --block reads for the transistors under --prefix.
 """
 
+import argparse
 import dataclasses
 import os
 import re
@@ -135,8 +137,31 @@ def deck(folder, leave_out):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def blocks(found, prefix):
+    """{block: devices} of found, a block being the first instance name under prefix."""
+    result = {}
+    for device, nodes in found.items():
+        if not device.startswith(prefix):
+            raise MeasurementError(f"{device} is not under {prefix}")
+        block = device[len(prefix):].split(".")[0]
+        result.setdefault(block, {})[device] = nodes
+    return result
+
+
+def report(found, wave, prefix=CHANNEL):
+    """Print the worst of each terminal pair, the largest of each block, then the figures."""
+    figures = worst(wave, found)
+    for item in figures.values():
+        print(f"* largest |{item.pair.upper()}| {item.volts:.3f} V on {item.device} at {item.time_ns:.2f} ns")
+    for block, devices_of_block in sorted(blocks(found, prefix).items()):
+        top = max(worst(wave, devices_of_block).values(), key=lambda item: item.volts)
+        print(f"* block {block}: largest |{top.pair.upper()}| {top.volts:.3f} V on {top.device} at {top.time_ns:.2f} ns")
+    for item in figures.values():
+        print(f"{item.pair}_max = {item.volts:.4f}")
+    print(f"terminal_max = {max(item.volts for item in figures.values()):.4f}")
+
+
+def channel(folder):
     leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
     decks.run(folder, "terminals", deck(folder, leave_out), minutes=40)
     found = devices((folder / "listing.txt").read_text())
@@ -147,13 +172,30 @@ def main(argv=None):
         print(f"* stage {one.stage} delay {one.delay_ns:.3f} ns code {one.code} hit {int(one.hit)}")
     if len(taken) != len(PHOTONS) or not all(one.hit for one in taken):
         raise MeasurementError(f"the channel took {len(taken)} photons with HIT {[one.hit for one in taken]}, not {len(PHOTONS)}")
-    figures = worst(wave, found)
-    for item in figures.values():
-        print(f"* largest |{item.pair.upper()}| {item.volts:.3f} V on {item.device} at {item.time_ns:.2f} ns")
+    report(found, wave)
     (folder / "terminals.raw").unlink()
-    for item in figures.values():
-        print(f"{item.pair}_max = {item.volts:.4f}")
-    print(f"terminal_max = {max(item.volts for item in figures.values()):.4f}")
+
+
+def block(folder, name, prefix):
+    """A block bench's deck wrote NAME.raw and listing.txt in folder; prefix names the block's instance."""
+    found = devices((folder / "listing.txt").read_text(), prefix)
+    wave = read_raw(folder / f"{name}.raw")
+    print(f"* {len(found)} transistors under {prefix}, {len(wave['time'])} time points")
+    report(found, wave, prefix)
+    (folder / f"{name}.raw").unlink()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--block", help="read NAME.raw and listing.txt that a block bench wrote in $SIGNOFF_DIR, "
+                        "instead of running the channel")
+    parser.add_argument("--prefix", default=CHANNEL, help="listing name of the transistors to judge")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if args.block:
+        block(folder, args.block, args.prefix)
+    else:
+        channel(folder)
     return 0
 
 

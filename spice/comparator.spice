@@ -1,26 +1,11 @@
 * Pestac comparator: PMOS followers, two steered NMOS preamplifier pairs, clocked NMOS latch, cleared output latch
+* In the whole channel no terminal pair of it passes 1.94 V at ff, 1.9 V, 85 C, inside the devices' 1.95 V (terminal_voltages).
 
 * logic gates on VDDA
 .subckt comparator_inverter vdda vssa in out wn=0.42 wp=0.84
 xn out in vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp out in vdda vdda sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends comparator_inverter
-
-.subckt comparator_nor2 vdda vssa a b out
-xna out a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb out b mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends comparator_nor2
-
-.subckt comparator_nor3 vdda vssa a b c out
-xna out a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnc out c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa mid1 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb mid2 b mid1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpc out c mid2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends comparator_nor3
 
 * one source follower unit with its own current source
 * The well is tied to the source and the current never changes, so the held node sees the same gate state at
@@ -109,6 +94,22 @@ xpair2 VDDA VSSA VBN held2 reference drain_held drain_ref select2 PARK2 comparat
 * which the lead below cancels.
 xr_held VDDA drain_held VSSA sky130_fd_pr__res_high_po w=0.69 l=160
 xr_ref VDDA drain_ref VSSA sky130_fd_pr__res_high_po w=0.69 l=160
+* output clamps
+* The latch's inputs take back their gate charge at every reset. The output whose pair device carries no current
+* sits at the top of its load, and that kick lifted it up to 0.5 V above VDDA at ff_hot. Each clamp is a PMOS
+* whose source is the output and whose gate sits one diode drop under VDDA: at VDDA it sinks eight times the
+* diode's unit, about 5 uA, and it takes the kick in its exponential, while an output near balance, 0.4 V lower,
+* leaves it off, so it adds neither offset nor lost headroom at the decision. 20 fF on each output halves the
+* kick that reaches it. Three IbiasN units on each load in their place kept both outputs 0.15 V down and raised
+* the threshold's sigma over 30 samples from 1.2 to 1.65 mV by the cascodes' lost headroom.
+xn_clamp_bias clamp_gate VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_clamp_diode clamp_gate clamp_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_clamp_held VSSA clamp_gate drain_held VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp_clamp_ref VSSA clamp_gate drain_ref VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 18 fF to VDDA: the clamps' gate stays put while an output kicks
+xc_clamp clamp_gate VDDA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc_held drain_held VSSA sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
+xc_ref drain_ref VSSA sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xlead VSSA VBN drain_held drain_ref RAMP RAMP_B comparator_lead
 * One IbiasN unit on the held side's load makes the comparator decide about one count later, so the codes sit
 * on floor(delay / LSB). Short charges hold less than the stage's line gives (1.65 mV at 0.25 ns), and with the
@@ -116,22 +117,25 @@ xlead VSSA VBN drain_held drain_ref RAMP RAMP_B comparator_lead
 * 116 at 2 and 18 ns, against 12 and 114 without it and 14 and 117 with one and a half units.
 xn_offset drain_held VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* strobed latch, reset high while CLK is low
+* strobed latch, decide nodes reset high while CLK is low
 * Its input pair sits on the cascoded loads, so its kick stays on the load nodes and settles before the next strobe.
-* A shift of an input device's threshold moves the comparator's threshold by about a tenth of it, and one of a
-* cross device by about a twentieth. The short cross devices regenerate with a time constant of 100 ps or less
-* even at ss, -20 C, 1.7 V, where both sides first sag to 0.8 to 1 V.
+* The kick is the input devices' gate charge, so they are small. The sides are not reset to VDDA: they charge
+* through the cross devices to a threshold below the decide nodes, so the tail rises less at each reset and
+* the sides' rise no longer lifts the winning decide node above VDDA through a cross device's gate.
 xn_strobe latch_tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn_in_held side_held drain_held latch_tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2: 0.35 mV at the input
-xn_in_ref side_ref drain_ref latch_tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_cross_held decide_held decide_ref side_held VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 um2: 0.2 mV at the input
+* 0.75 um2, short for speed: W 6 L 0.5 kicked the idle output 0.4 V above VDDA at ff_hot and W 3 L 0.5 0.25 V,
+* and W 1.5 L 0.5, which kicks as little as this, slowed the decision at ss_cold by 0.8 ns
+xn_in_held side_held drain_held latch_tail VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_in_ref side_ref drain_ref latch_tail VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_cross_held decide_held decide_ref side_held VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 um2
 xn_cross_ref decide_ref decide_held side_ref VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_cross_held decide_held decide_ref VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ acts late: under 0.02 of its offset at the input
+xp_cross_held decide_held decide_ref VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ acts late
 xp_cross_ref decide_ref decide_held VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_reset1 decide_held CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_reset2 decide_ref CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_reset3 side_held CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_reset4 side_ref CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 0.6: less of CLK's rise reaches the decide nodes through the gate
+xp_reset1 decide_held CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp_reset2 decide_ref CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The winning node gives charge to the losing one at the reset, so the loser's rise does not lift it.
+xp_equal decide_held CLK decide_ref VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decision detectors
 * Each detector conducts only once its own side has fallen a threshold below the other, so the common sag of
@@ -140,13 +144,27 @@ xn_detect_set set_b decide_ref decide_held VSSA sky130_fd_pr__nfet_01v8 w=0.42 l
 xn_detect_reset reset_b decide_held decide_ref VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_precharge_set set_b CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_precharge_reset reset_b CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10 fF each: CLK's rise through the precharge device lifted these floating nodes 0.08 V above VDDA
+xc_set_b set_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xc_reset_b reset_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 * output latch, cleared outside the strobe window
+* Two weak inverters hold state, and single NMOS devices set and clear it, so no node floats between stacked
+* devices (NOR gates here lifted the node between their PMOS 0.19 V above VDDA). Each side's own 12 fF keeps
+* the other side's edge, coupled through the inverter gates, within 40 mV of the rails at ff_hot.
 xset VDDA VSSA set_b set comparator_inverter
 xreset VDDA VSSA reset_b reset comparator_inverter
 xclear VDDA VSSA WINDOW clear comparator_inverter
-xhold_set VDDA VSSA set state state_b comparator_nor2
-xhold_reset VDDA VSSA reset state_b clear state comparator_nor3
+xn_set state_b set VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_reset state reset VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_clear state clear VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The set, reset and clear devices are twice as wide as the keepers and win at every corner.
+xn_keep_b state_b state VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_keep_b state_b state VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_keep state state_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_keep state state_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_state_b state_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xc_state state VSSA sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * output buffer
 xout1 VDDA VSSA state comp_b comparator_inverter

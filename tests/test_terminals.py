@@ -105,3 +105,30 @@ def test_device_line_without_four_nodes_fails():
 def test_listing_without_channel_devices_fails():
     with pytest.raises(MeasurementError, match="no transistor"):
         terminals.devices(listing(OUTSIDE))
+
+
+def test_block_bench_figures(tmp_path, capsys):
+    wave(tmp_path)
+    (tmp_path / "listing.txt").write_text(listing(NMOS, PMOS))
+    terminals.block(tmp_path, "run", "m.xchan.")
+    printed = capsys.readouterr().out
+    assert "terminal_max = 2.1000" in printed and "vgd_max = 2.0000" in printed
+    assert not (tmp_path / "run.raw").exists()
+
+
+def test_block_bench_without_listing_fails(tmp_path):
+    wave(tmp_path)
+    with pytest.raises(OSError):
+        terminals.block(tmp_path, "run", "m.xchan.")
+
+
+def test_largest_of_each_block(tmp_path, capsys):
+    terminals.report(terminals.devices(listing(PMOS, NMOS)), wave(tmp_path))
+    printed = capsys.readouterr().out
+    assert "* block xa: largest |VGS| 2.100 V" in printed
+    assert "* block xb: largest |VGS| 2.000 V" in printed
+
+
+def test_block_outside_the_prefix_fails():
+    with pytest.raises(MeasurementError, match="not under"):
+        terminals.blocks({"m.xspad.xc.m": ("a", "b", "c", "d")}, "m.xchan.")

@@ -16,7 +16,9 @@ The comparator reads each held node through a PMOS follower and VREF through fou
 preamplifier pairs and a strobed latch. Two currents switch at the edge that starts the reference's current,
 so the lag of the reference path builds up and is cancelled together from the first strobe on: a feed takes
 over the charging of the reference followers' outputs, and a small lead moves from the held side's load to the
-reference side's.
+reference side's. Clamps under VDDA on the preamplifier's outputs, a latch that resets only its decide nodes and
+an output latch without stacked devices hold every terminal pair of the comparator to 1.94 V at ff_hot in the
+whole channel (terminal_voltages), inside the 1.8 V devices' 1.95 V, against 2.42 V before them.
 
 ## Block diagram
 
@@ -130,7 +132,8 @@ to edge 16 of the new frame.
 
 Every row, cell and fault of the specification is built. The whole channel converts on transistors with the
 drawn and extracted ramp core, and every transistor row is met at tt, ss_cold and ff_hot and over 30
-mismatch samples, as are the project's own rows on the bottom codes. The model meets its DNL and agreement
+mismatch samples. The project's own rows on the bottom codes give no value at ss_cold, and its row on the
+devices' terminal voltages is not met (below). The model meets its DNL and agreement
 rows, the latter with no margin, and the logic passes its bench and reset test and goes through the stock
 OpenROAD flow with positive slack. All four planted faults of the channel configuration and the layout fault
 were caught in CI.
@@ -141,7 +144,15 @@ Still open, each in `signoff/pending` with its figure:
   late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the gate-level run (design
   review case 32). At the same corner the routed CHARGE width minus delay reaches +23.4 ps against 20, and
   it moves with placement.
-- The comparator decides 5.9 to 8.8 mV late against unloaded copies of its inputs (design review case 20).
+- The largest voltage across two terminals of a channel transistor is 2.07 V at ff_hot and 1.954 V at tt
+  against the 1.8 V devices' 1.95 V (terminal_voltages, 1.86 V at ss_cold). At both corners it is the clock
+  buffer in the bench's first nanosecond: WINDOW falls while CLK is low, and the node between the NAND's two
+  NMOS floats to 0.17 V under VSSA. The gate drivers' outputs rise up to 0.1 V above VDDA at ff_hot (1.995 V)
+  and one PMOS of the extracted core reads 1.956 V there. The comparator, whose latch resets lifted its
+  preamplifier outputs 0.5 V above VDDA (2.42 V), now stays at 1.94 V or less.
+- The bottom_codes search hangs at ss_cold in one deck (step 3, run 1) under signoff's .spiceinit, since the
+  comparator's range mend, so its three rows give no value there (`doc/design_notes.rst`).
+- The comparator decides 6.5 to 9.5 mV late against unloaded copies of its inputs (design review case 20).
   Nearly all of it is the centring unit on the held side's load, which puts the channel's codes on
   floor(delay/LSB). Three rows of the crossings configuration miss, this one among them.
 - The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
@@ -177,6 +188,7 @@ with the packages in `requirements.txt`.
 | `make corners` | channel, linearity, noise and bottom-code benches at the three corners |
 | `make mc` | the channel bench over 30 mismatch samples at typical |
 | `make stages-corners`, `make comparator-corners`, `make gate_driver-corners` | the block benches |
+| `make comparator-range` | every terminal voltage of the comparator alone at the three corners |
 | `make core` | draws the ramp core into `build/gds/ramp_core.gds` (`layout/ramp_core.py`) |
 | `make crossings` | the block benches at the four crossings of `signoff/crossings.toml` |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/make`, then its three figures |
