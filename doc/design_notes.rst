@@ -335,6 +335,17 @@ Code 0 three LSB wide at the first strobes
    lag left to make up. The codes 1 and 2 are 0.6 to 0.7 LSB wide, because a short charge climbs faster than
    the stage's line until about 0.8 ns.
 
+Code 0 missing on a settled channel
+   The bottom_codes search placed its shortest probe at 0.08 ns and its first photons in the first frames after
+   power-up, and its code 0 row had only an upper bound, so a stage without code 0 passed it. The search now
+   places stage 2's photon in frame 1 and stage 1's in frame 2, so both conversions start 2 us or more into the
+   run, aims one probe of each stage at 0.1 LSB once the grid has told the SPAD's delay, and takes each photon's
+   stage from its frame, since a CHARGE pulse that short never reaches half swing. A new row holds the longest
+   delay still read as code 0 to at least 0.2 LSB. With the centring unit on the held side's load the run
+   ``signoff sim signoff/pestac.toml bottom_codes --corner tt,ss_cold,ff_hot --samples 0`` (extracted core)
+   read code 1 at 15.6 ps on stage 2 at tt and ss_cold and on both stages at ff_hot. Stage 1 kept code 0 to
+   0.145 ns at tt and 0.13 ns at ss_cold, and both stages turned to code 2 near 0.22 ns at every corner.
+
 Bottom-code search lost its aim at ss_cold
    The bench's photons are placed for the SPAD model's delay at typical. At ss_cold the EVENT comes 0.27 ns
    later, so the grid's 0.1 and 0.25 ns photons came after their falling STOP and were measured 19.8 ns from

@@ -16,8 +16,12 @@ FRAME_NS = 1000.0
 PHOTON_EDGE = 140
 # First rise of FRAME in benches/channel_setup.spice
 FIRST_FRAME_NS = 47.875
-# Stage 1 takes its photon in frame 0 and stage 2 in frame 1. Both banks are read 900 ns into frame 2.
-STOP_NS = FIRST_FRAME_NS + 2 * FRAME_NS + measure.READ_AFTER_FRAME_NS + 5.0
+# Stage 1 observes the even frames and stage 2 the odd ones. The first frames after power-up read low codes
+# at the bottom, so stage 2 takes its photon in frame 1 and stage 1 in frame 2, and both conversions start
+# 2 us or more into the run. Stage 1's bank is read 900 ns into frame 3.
+OBSERVERS = (1, 2)
+PHOTON_FRAMES = {1: 2, 2: 1}
+STOP_NS = FIRST_FRAME_NS + 3 * FRAME_NS + measure.READ_AFTER_FRAME_NS + 5.0
 
 # Search
 # The first step tries a grid of delays on both stages. Each later step halves every bracket wider than the
@@ -27,8 +31,10 @@ GRID_NS = (0.10, 0.25, 0.40, 0.55, 0.70)
 TOP_CODE = 3
 RESOLUTION_NS = 0.02
 REFINE_STEPS = 5
-# Below this the CHARGE pulse is too short to tell which stage took the photon.
-SHORTEST_NS = 0.08
+# Code 0 must be at least 0.2 LSB wide, so each stage gets a probe under that, aimed at 0.1 LSB once the grid
+# has told the SPAD's delay at the corner.
+SHORT_NS = 0.2 * LSB_NS
+SHORT_AIM_NS = 0.1 * LSB_NS
 NODES = ["event", "stop", "frame", "charge1", "charge2", *(f"code{stage}_{bit}" for stage in (1, 2) for bit in range(7)),
          "hit1", "hit2"]
 
@@ -46,18 +52,23 @@ class Bracket:
         return None if self.high is None else self.high - self.low
 
 
-def brackets(probes):
-    """The brackets of codes 0 to TOP_CODE - 1 from probes, a list of (delay_ns, code) of one stage.
-
-    A probe of any code counts, so a missing code shares its bracket with its neighbour. Codes that fall as the
-    delay grows make the bottom codes undefined and fail.
-    """
-    if not probes:
-        raise MeasurementError("a search needs at least one probe")
+def falls(probes):
+    """The first place where the code falls as the delay grows, as text, or None."""
     ordered = sorted(probes)
     for (delay, code), (later, later_code) in zip(ordered, ordered[1:]):
         if later_code < code:
-            raise MeasurementError(f"the code falls from {code} at {delay:.4f} ns to {later_code} at {later:.4f} ns")
+            return f"the code falls from {code} at {delay:.4f} ns to {later_code} at {later:.4f} ns"
+    return None
+
+
+def brackets(probes):
+    """The brackets of codes 0 to TOP_CODE - 1 from probes, a list of (delay_ns, code) of one stage.
+
+    A probe of any code counts, so a missing code shares its bracket with its neighbour. Where the code falls as
+    the delay grows, a bracket's low end can lie above its high end.
+    """
+    if not probes:
+        raise MeasurementError("a search needs at least one probe")
     found = []
     for k in range(TOP_CODE):
         low = max((delay for delay, code in probes if code <= k), default=0.0)
@@ -67,16 +78,17 @@ def brackets(probes):
 
 
 def next_delays(probes):
-    """Delays to try next on one stage: above the longest probe while code TOP_CODE is not reached, and the middle of
-    every bracket wider than the resolution. A bracket whose middle lies below SHORTEST_NS is tried at SHORTEST_NS
-    once and then left as it is."""
+    """Delays to try next on one stage: SHORT_AIM_NS while no probe lies under SHORT_NS, above the longest probe
+    while code TOP_CODE is not reached, and the middle of every bracket wider than the resolution."""
     wanted = []
     tried = [delay for delay, _ in probes]
+    if not any(0.0 <= delay < SHORT_NS for delay in tried):
+        wanted.append(SHORT_AIM_NS)
     for bracket in brackets(probes):
         if bracket.high is None:
             delay = max(tried) + (GRID_NS[1] - GRID_NS[0])
-        elif bracket.width > RESOLUTION_NS and bracket.high > SHORTEST_NS:
-            delay = max((bracket.low + bracket.high) / 2, SHORTEST_NS)
+        elif bracket.width > RESOLUTION_NS:
+            delay = (bracket.low + bracket.high) / 2
         else:
             continue
         if all(abs(delay - other) > RESOLUTION_NS / 4 for other in wanted + tried):
@@ -85,18 +97,22 @@ def next_delays(probes):
 
 
 def widths(probes):
-    """Code 0's width and the narrowest widths that codes 1 and 2 can have, all in LSB, from one stage's probes.
+    """Code 0's width, bounded from above and below, and the narrowest widths that codes 1 and 2 can have, all in
+    LSB, from one stage's probes.
 
-    Code 0 ends at the shortest probe that read more than 0, so its width is an upper bound. Code k ends above the
-    longest probe that read k or less, and starts at or below the shortest that read k or more, so their distance
-    is a lower bound of its width. A code that no probe read counts as 0 wide.
+    Code 0 ends at the shortest probe that read more than 0, so that delay bounds its width from above, and the
+    longest probe below it, which read 0, bounds it from below (0 when no probe read 0). Code k ends above the
+    longest probe that read k or less, and starts at or below the shortest that read more than k - 1, so their
+    distance is a lower bound of its width. A code that no probe read counts as 0 wide, and so do codes 1 and 2
+    where the code falls as the delay grows.
     """
     found = brackets(probes)
     if found[0].high is None:
         raise MeasurementError("no probe read more than code 0")
-    result = {"code0": found[0].high / LSB_NS}
+    least = max((delay for delay, code in probes if code == 0 and delay < found[0].high), default=0.0)
+    result = {"code0": found[0].high / LSB_NS, "code0_least": least / LSB_NS}
     for k in (1, 2):
-        if not any(code == k for _, code in probes):
+        if falls(probes) or not any(code == k for _, code in probes):
             result[f"code{k}"] = 0.0
             continue
         result[f"code{k}"] = max(found[k].low - found[k - 1].high, 0.0) / LSB_NS
@@ -104,11 +120,15 @@ def widths(probes):
 
 
 def worst(by_stage):
-    """Figures of both stages: the widest code 0 and the narrowest codes 1 and 2."""
+    """Figures of both stages: the widest code 0, the narrowest code 0 and the narrowest codes 1 and 2."""
     if set(by_stage) != {1, 2}:
         raise MeasurementError(f"the bottom codes need both stages, not {sorted(by_stage)}")
+    for stage, probes in by_stage.items():
+        if not any(0.0 <= delay < SHORT_NS for delay, _ in probes):
+            raise MeasurementError(f"stage {stage} has no probe under {SHORT_NS * 1e3:.1f} ps")
     each = {stage: widths(probes) for stage, probes in by_stage.items()}
     return {"code0_width_lsb": max(one["code0"] for one in each.values()),
+            "code0_least_lsb": min(one["code0_least"] for one in each.values()),
             "code1_width_lsb": min(one["code1"] for one in each.values()),
             "code2_width_lsb": min(one["code2"] for one in each.values())}
 
@@ -117,7 +137,7 @@ def worst(by_stage):
 
 def deck(folder, leave_out, name, delays):
     """The whole channel with one photon for each stage that has a delay. delays maps stage to programmed delay."""
-    times = [stimulus.photon_ns(stage - 1, PHOTON_EDGE, delay, FRAME_NS) for stage, delay in sorted(delays.items())]
+    times = sorted(stimulus.photon_ns(PHOTON_FRAMES[stage], PHOTON_EDGE, delay, FRAME_NS) for stage, delay in delays.items())
     setup = decks.link_logic(folder, "\n".join(decks.inline(decks.ROOT / SETUP_DECK, leave_out)))
     nodes = " ".join(f"v({node})" for node in NODES)
     lines = [f"* Pestac bottom codes: run {name}", *decks.header_lines(), setup, stimulus.pwl(times),
@@ -152,7 +172,7 @@ def simulate(folder, leave_out, step, plans, vdd, minutes):
         results = []
         for name, delays, run in started:
             decks.finish(run, minutes)
-            found = measure.conversions(measure.read_wrdata(Path(folder) / f"{name}.dat"), vdd)
+            found = measure.conversions(measure.read_wrdata(Path(folder) / f"{name}.dat"), vdd, OBSERVERS)
             results.append(taken(found, delays))
         return results
     finally:
@@ -213,6 +233,8 @@ def main(argv=None):
             print(f"* stage {stage} delay {delay:.4f} ns code {code}")
     figures = worst(probes)
     for stage, found in probes.items():
+        if falls(found):
+            print(f"* stage {stage}: {falls(found)}")
         print(f"first_code_stage{stage}_ns = {brackets(found)[0].high:.4f}")
     for name, figure in figures.items():
         print(f"{name} = {figure:.4f}")

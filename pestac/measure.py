@@ -168,11 +168,15 @@ def column(wave, node):
     raise MeasurementError(f"the waveform file has no column {node}")
 
 
-def conversions(wave, vdd):
+def conversions(wave, vdd, observers=None):
     """Every photon that a stage took, with its delay and the code that its bank later held.
 
     A photon's delay runs from EVENT's rising 50 % crossing to STOP's next falling one. The stage is the one
     whose CHARGE rises just after it, and its bank is read in the next frame, after the conversion.
+
+    A photon just before a falling STOP gives a CHARGE pulse too short to reach half swing. With observers, the
+    stages that observe the even and the odd frames counted from the first FRAME, every photon counts, its stage
+    is the one that observes its frame, and a CHARGE of the other stage after it fails.
     """
     time = column(wave, "time")
     level = vdd / 2
@@ -183,6 +187,15 @@ def conversions(wave, vdd):
     found = []
     for event in events:
         takers = [stage for stage, rises in charges.items() if numpy.any((rises > event) & (rises < event + CHARGE_WINDOW_NS * 1e-9))]
+        if observers is not None:
+            frame = numpy.count_nonzero(frames < event) - 1
+            if frame < 0:
+                raise MeasurementError(f"the EVENT at {event * 1e9:.3f} ns comes before the first FRAME")
+            observer = observers[frame % 2]
+            if any(stage != observer for stage in takers):
+                raise MeasurementError(f"stage {3 - observer} charged after the EVENT at {event * 1e9:.3f} ns in a "
+                                       f"frame that stage {observer} observes")
+            takers = [observer]
         if not takers:
             continue
         if len(takers) > 1:

@@ -77,19 +77,40 @@ def test_search_reaches_code_three_above_the_grid():
     assert bottom.widths(probes[1])["code2"] == pytest.approx((0.85 - 0.7) / LSB, abs=2 * bottom.RESOLUTION_NS / LSB)
 
 
-def test_code_zero_below_the_shortest_probe_is_tried_once():
-    # Code 0 ends at 0.05 ns, below the shortest photon that the bench places.
-    edges = [0.05, 0.2, 0.35, 0.5]
-    # The SPAD puts the measured delays 0.1 ps above the programmed ones, as the channel does at tt.
+def test_missing_code_zero_reads_zero_wide():
+    # Every delay reads 1 or more, down to 0: the fault that the lower bound is for.
+    edges = [0.0, 0.2, 0.35, 0.5]
     probes = bottom.search(channel({1: edges, 2: IDEAL}, spad_ns=-0.0001))
-    shortest = [delay for delay, _ in probes[1] if abs(delay - bottom.SHORTEST_NS) < bottom.RESOLUTION_NS / 4]
-    assert len(shortest) == 1
-    assert bottom.widths(probes[1])["code0"] == pytest.approx(bottom.SHORTEST_NS / LSB, abs=0.001)
+    assert any(0.0 <= delay < bottom.SHORT_NS for delay, _ in probes[1])
+    figures = bottom.worst(probes)
+    assert figures["code0_least_lsb"] == 0.0
+    assert bottom.widths(probes[1])["code0"] <= bottom.SHORT_NS / LSB
+    # stage 2 alone would pass
+    assert bottom.widths(probes[2])["code0_least"] >= 1.0 - bottom.RESOLUTION_NS / LSB
 
 
-def test_falling_code_fails():
-    with pytest.raises(MeasurementError, match="falls"):
-        bottom.brackets([(0.1, 0), (0.2, 2), (0.3, 1)])
+def test_narrow_code_zero_is_bounded_both_ways():
+    # Code 0 ends at 0.3 LSB on stage 1 and at 1 LSB on stage 2, in either order.
+    narrow = [0.3 * LSB, 1.3 * LSB, 2.3 * LSB, 3.3 * LSB]
+    for edges in ({1: narrow, 2: IDEAL}, {1: IDEAL, 2: narrow}):
+        figures = bottom.worst(bottom.search(channel(edges, spad_ns=0.05)))
+        assert 0.3 - bottom.RESOLUTION_NS / LSB <= figures["code0_least_lsb"] <= 0.3
+        assert 1.0 <= figures["code0_width_lsb"] <= 1.0 + bottom.RESOLUTION_NS / LSB
+
+
+def test_no_probe_under_the_limit_fails():
+    probes = {1: [(0.1, 0), (0.2, 1), (0.35, 2), (0.5, 3)], 2: [(0.02, 0), (0.2, 1), (0.35, 2), (0.5, 3)]}
+    with pytest.raises(MeasurementError, match="stage 1 has no probe under 31.2 ps"):
+        bottom.worst(probes)
+
+
+def test_falling_code_gives_no_width_to_codes_one_and_two():
+    probes = [(0.02, 0), (0.088, 1), (0.129, 0), (0.147, 1), (0.35, 2), (0.5, 3)]
+    assert "falls from 1 at 0.0880 ns to 0 at 0.1290 ns" in bottom.falls(probes)
+    found = bottom.widths(probes)
+    assert found["code0_least"] == pytest.approx(0.02 / LSB)
+    assert found["code0"] == pytest.approx(0.088 / LSB)
+    assert found["code1"] == 0.0 and found["code2"] == 0.0
 
 
 def test_no_code_above_zero_fails():
@@ -102,7 +123,7 @@ def test_both_stages_needed():
     with pytest.raises(MeasurementError, match="both stages"):
         bottom.worst({1: probes[1]})
     with pytest.raises(MeasurementError, match="at least one probe"):
-        bottom.worst({1: probes[1], 2: []})
+        bottom.widths([])
 
 
 def test_run_that_drops_a_stage_fails():
@@ -131,7 +152,9 @@ def test_taken_fails_on_a_missing_or_garbled_run(found, message):
         bottom.taken(found, {1: 0.2, 2: 0.4})
 
 
-def test_stop_reads_the_second_conversion():
-    # the banks of stage 2 are read 900 ns into frame 2, before the run stops
-    assert bottom.STOP_NS > bottom.FIRST_FRAME_NS + 2 * bottom.FRAME_NS + measure.READ_AFTER_FRAME_NS
+def test_stop_reads_the_later_conversion():
+    # stage 1 takes its photon in frame 2, so its bank is read 900 ns into frame 3, before the run stops
+    assert bottom.PHOTON_FRAMES == {1: 2, 2: 1}
+    assert [bottom.OBSERVERS[frame % 2] for frame in (2, 1)] == [1, 2]
+    assert bottom.STOP_NS > bottom.FIRST_FRAME_NS + 3 * bottom.FRAME_NS + measure.READ_AFTER_FRAME_NS
     assert math.isclose(bottom.FIRST_FRAME_NS % 6.25, 47.875 % 6.25)

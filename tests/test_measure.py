@@ -242,6 +242,27 @@ def test_conversions_skip_photons_that_no_stage_took():
     assert [one.stage for one in measure.conversions(wave, VDD)] == [1, 1]
 
 
+def test_conversions_by_frame_count_photons_without_charge():
+    # A photon just before a falling STOP gives no CHARGE at half swing, and its frame still names the stage.
+    wave = synthetic_run(CHANNEL_PHOTONS)
+    wave["v(charge1)"] = numpy.zeros_like(wave["time"])
+    wave["v(charge2)"] = numpy.zeros_like(wave["time"])
+    found = measure.conversions(wave, VDD, observers=(1, 2))
+    assert [(one.stage, one.code) for one in found] == [(1, 112), (2, 13), (1, 14), (2, 111)]
+    swapped = measure.conversions(wave, VDD, observers=(2, 1))
+    assert [one.stage for one in swapped] == [2, 1, 2, 1]
+
+
+def test_conversions_by_frame_fail_on_the_other_stage_charging():
+    with pytest.raises(MeasurementError, match="stage 1 charged after the EVENT"):
+        measure.conversions(synthetic_run(CHANNEL_PHOTONS), VDD, observers=(2, 1))
+
+
+def test_conversions_by_frame_fail_before_the_first_frame():
+    with pytest.raises(MeasurementError, match="before the first FRAME"):
+        measure.conversions(synthetic_run([(1, 50e-9, 3)] + CHANNEL_PHOTONS), VDD, observers=(1, 2))
+
+
 # The same conversions in 1 us frames, as the channel bench runs them.
 SHORT_FRAME_PHOTONS = [(1, 297e-9, 112), (2, 1313e-9, 13), (1, 2313e-9, 14), (2, 3297e-9, 111)]
 
