@@ -344,7 +344,36 @@ Code 0 missing on a settled channel
    delay still read as code 0 to at least 0.2 LSB. With the centring unit on the held side's load the run
    ``signoff sim signoff/pestac.toml bottom_codes --corner tt,ss_cold,ff_hot --samples 0`` (extracted core)
    read code 1 at 15.6 ps on stage 2 at tt and ss_cold and on both stages at ff_hot. Stage 1 kept code 0 to
-   0.145 ns at tt and 0.13 ns at ss_cold, and both stages turned to code 2 near 0.22 ns at every corner.
+   0.145 ns at tt and 0.13 ns at ss_cold, and both stages turned to code 2 near 0.22 ns at every corner. With
+   stage 2's photon moved to frame 3 its code 0 was still missing at tt, so it is no settling.
+
+   A charge under about 0.1 ns holds nothing, because the logic's 100 ps edge through the gate driver never
+   swings Mp1's gate to the bottom, and up to about 0.8 ns a charge holds less than the stage's line, so near
+   code 0 the held level hardly moves with the delay. Where code 0 ends is then set by how far the threshold
+   at the first strobe sits above the held level of no charge, and the whole centring unit put it under that
+   level on stage 2. Attempts, each on the whole channel with the extracted core at tt, ss_cold and ff_hot (a
+   scratch bench in a copy of the tree that runs the bottom_codes decks at fixed delays, not kept):
+
+   1. No centring unit. 0.016 to 0.24 ns read 0 on both stages at every corner and so did 0.30 ns, except on
+      stage 2 at ss_cold, so code 0 was 1.9 LSB wide or more. 2 ns read 12.
+   2. A charge driver for CHARGE1 and CHARGE2 whose output pull-ups run from a 1.3 V rail, so the gates cross
+      lower and the falling one leads (stage alone, schematic core, a scratch deck of 18 widths). Node x then
+      no longer rises about 12 mV at each turn-on, and the deficit against the line at 0.25 ns fell from
+      0.72 to 0.06 mV at tt, 0.89 to 0.03 mV at ss_cold and 0.77 to 0.06 mV at ff_hot, within 0.1 mV from
+      0.2 ns up. A charge under 0.1 ns still held nothing, the line moved 45 ps later, and each driver drew
+      2.4 uA, put three times the gate on the logic and left 5 mV to the 1.95 V range at ff_hot. Not taken.
+   3. (kept) Half an IbiasN unit (W 1, L 8) in place of the whole one. 0.016 and 0.12 ns read 0 and 0.24 ns
+      read 1 on both stages at every corner, and 2 ns read 13. The search (``signoff sim signoff/pestac.toml
+      bottom_codes --corner tt,ss_cold,ff_hot --samples 0``, extracted core) then put the end of code 0 at
+      0.19 to 0.23 ns on both stages at tt, 0.15 to 0.21 ns at ss_cold and 0.18 to 0.22 ns at ff_hot, so code 0
+      is 1.08 to 1.47 LSB wide, and codes 1 and 2 are at least 0.48 LSB wide. The comparator bench reads the
+      decision 3.3 to 7.3 mV late against the unloaded copies (6.5 to 9.5 mV with the whole unit).
+
+   The model's fit read its short charges from 0.1 ns up and dropped a strobe whose threshold lay below them,
+   so it kept code 0 where the channel had none. Its short charges now start at 0.02 ns, which holds nothing,
+   and a strobe that decides high at every short charge gets its threshold at the shortest one. With the half
+   unit the fit puts code 0's end at 0.21 to 0.23 ns at the three corners, against 0.15 to 0.23 ns on
+   transistors.
 
 Bottom-code search lost its aim at ss_cold
    The bench's photons are placed for the SPAD model's delay at typical. At ss_cold the EVENT comes 0.27 ns
@@ -481,7 +510,8 @@ A channel run that never finished
    ss_cold. Run with signoff's .spiceinit (ngbehavior hsa, numdgt 10) the deck stops advancing between 2242.80
    and 2242.82 ns, in a latch reset, every time; without that file, or with a print step of 0.45 instead of
    0.5 ns, it finishes in 1.4 to 2.1 minutes (fourteen runs). The step change moved the measured delays by
-   15 ps, so it is not a fix. The cause is not found, and the bottom rows at ss_cold stay open.
+   15 ps, so it is not a fix. The cause is not found. Since the search's photons moved to frames 1 and 2 its
+   decks are others, and every ss_cold run of it has finished (two so far), but a deck may still stop.
 
 Layout
 ------

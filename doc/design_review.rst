@@ -301,3 +301,9 @@ covered" means that the part the case needs is not built, and the case stands in
      - serious
      - Smaller latch inputs, clamped outputs, no side reset, keeper output latch.
      - terminal_voltages row; comparator_range bench.
+   * - 35
+     - With a whole centring unit a settled stage 2 read code 1 down to 15.6 ps at tt and ss_cold, and both
+       stages at ff_hot. The code 0 row had no lower bound.
+     - serious
+     - Half a unit; a lower bound on code 0.
+     - bottom_code0_least row.

@@ -225,7 +225,7 @@ def channel_steps(folder, vdd, minutes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run-minutes", type=float, default=20, help="time limit of each channel run")
+    parser.add_argument("--run-minutes", type=float, default=40, help="time limit of each channel run")
     args = parser.parse_args(argv)
     probes = search(channel_steps(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), args.run_minutes))
     for stage, found in probes.items():

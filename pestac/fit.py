@@ -23,12 +23,11 @@ LSB_NS = 20.0 / 128
 # Charge times of the levels. The three long ones give the stage's line and the comparator's threshold at low,
 # middle and high codes, the last inside the range at -8 % of full scale. The short ones are read at the first
 # strobes, where the ramp has only just started: at each strobe whose preamplifier output changes sign between
-# two of them, the threshold lies where a straight line through their two readings crosses zero. At every corner
-# 0.1 ns reads code 0 and 0.6 ns code 3 or more, so the first three strobes each find their pair. A CHARGE pulse
-# under about 0.2 ns reaches the stage's switch as a runt and holds far less than the stage's line, so the short
-# levels lie close together there. With 0.1, 0.2, 0.3, 0.45 and 0.6 ns the end of code 0 came out about 0.04 ns
-# earlier than in the channel at tt.
-SHORT_WIDTHS_NS = (0.1, 0.15, 0.2, 0.3, 0.45, 0.6)
+# two of them, the threshold lies where a straight line through their two readings crosses zero. 0.6 ns reads
+# code 3 or more at every corner. A CHARGE pulse under about 0.2 ns reaches the stage's switch as a runt and holds
+# far less than the stage's line, and 0.02 ns holds nothing, as a photon at the falling STOP. A channel whose
+# code 0 ends below 0.02 ns therefore shows it at strobe 0, where even that level reads low.
+SHORT_WIDTHS_NS = (0.02, 0.06, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6)
 LINE_WIDTHS_NS = (1.25, 9.5, 17.5)
 WIDTHS_NS = SHORT_WIDTHS_NS + LINE_WIDTHS_NS
 FIRST_STROBES = 3
@@ -96,11 +95,22 @@ def pwl(name, high, changes=()):
     """A logic output through the 2 kOhm of a cell's output, starting high or low and switching at each time given."""
     if not changes:
         return [f"v{name} {name} 0 {{vdd}}" if high else f"v{name} {name} 0 0"]
-    points = ["0 {vdd}" if high else "0 0"]
+    # A pulse shorter than the edge turns back at the level it reached, as the logic's output bridge does.
+    corners, level = [(0.0, 1.0 if high else 0.0)], 1.0 if high else 0.0
     for when in changes:
         start = when - LOGIC_EDGE_NS / 2
-        points += [f"{start:.4f}n {{vdd}}" if high else f"{start:.4f}n 0", f"{start + LOGIC_EDGE_NS:.4f}n 0" if high else f"{start + LOGIC_EDGE_NS:.4f}n {{vdd}}"]
-        high = not high
+        if start < corners[-1][0]:
+            reached = corners[-2][1] + (corners[-1][1] - corners[-2][1]) * (start - corners[-2][0]) / (corners[-1][0] - corners[-2][0])
+            corners[-1] = (start, reached)
+            level = reached
+        else:
+            corners.append((start, level))
+        target = 0.0 if high else 1.0
+        corners.append((start + abs(target - level) * LOGIC_EDGE_NS, target))
+        level, high = target, not high
+    points = [f"{when:.4f}n {{vdd*{fraction:.4g}}}" if 0 < fraction < 1 else f"{when:.4f}n " + ("{vdd}" if fraction else "0")
+              for when, fraction in corners]
+    points[0] = points[0].replace("0.0000n", "0")
     lines, line = [], f"v{name} {name}_source 0 pwl("
     for point in points:
         if len(line) + len(point) > 100:
@@ -298,9 +308,10 @@ def first_strobe_widths(shorts, strobes=FIRST_STROBES):
     readings, and the strobes that no two short levels straddle.
 
     The output falls as the held level rises past VREF, so strobe k's threshold lies between the two neighbouring
-    levels whose readings go from positive to negative, on a straight line through them. A strobe whose readings
-    all have one sign has its threshold outside the short levels, as when an offset puts it below the shortest
-    charge, and gives no point. A reading that rises with the charge fails.
+    levels whose readings go from positive to negative, on a straight line through them. A strobe that reads low at
+    every level has its threshold at or below the shortest charge and is put there, so a missing code 0 stays
+    missing. A strobe that reads high at every level has its threshold above the longest and gives no point. A
+    reading that rises with the charge fails.
     """
     ordered = sorted(shorts, key=lambda one: one.width_ns)
     if len(ordered) < 2:
@@ -312,6 +323,9 @@ def first_strobe_widths(shorts, strobes=FIRST_STROBES):
         rises = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] <= 0 < high.preamp[k]]
         if rises or len(falls) > 1:
             raise MeasurementError(f"strobe {k}'s preamplifier output does not fall once over the short levels: {readings}")
+        if not falls and ordered[0].preamp[k] <= 0:
+            found.append((k, ordered[0].width_ns))
+            continue
         if not falls:
             outside.append(k)
             continue
@@ -402,6 +416,7 @@ def combine(runs, droops):
         for k in outside:
             print(f"note: stage {stage}: the short charges do not straddle strobe {k}'s threshold, which gives no point")
         for k, width in found:
+            print(f"fit_strobe{k}_stage{stage}_ns = {width:.4f}")
             line = run.pedestal_v + slope * (width - delay)
             offsets.append((line, reference_at(reference, (k + 1) * CLK_NS) - line))
         parameters.offsets[stage] = sorted(offsets)
@@ -414,10 +429,11 @@ def fit(folder, vdd):
     folder = Path(folder)
     leave_out = decks.defined_cells(os.environ["SIGNOFF_NETLIST"])
     rounds = plan()
+    # Each stage run takes 3 to 5 CPU-minutes, and CI runs it beside the channel benches on every core.
     for stage in (1, 2):
-        decks.run(folder, f"fit_stage{stage}", stage_deck(stage, rounds, leave_out))
+        decks.run(folder, f"fit_stage{stage}", stage_deck(stage, rounds, leave_out), minutes=30)
     text, charge_end = hold_deck(leave_out)
-    decks.run(folder, "fit_hold", text)
+    decks.run(folder, "fit_hold", text, minutes=30)
     droops = droop(folder / "hold.dat", charge_end)
     runs = {stage: analyse(folder / f"stage{stage}.dat", stage, rounds, vdd) for stage in (1, 2)}
     for stage, run in runs.items():

@@ -111,11 +111,11 @@ xc_clamp clamp_gate VDDA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc_held drain_held VSSA sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
 xc_ref drain_ref VSSA sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xlead VSSA VBN drain_held drain_ref RAMP RAMP_B comparator_lead
-* One IbiasN unit on the held side's load makes the comparator decide about one count later, so the codes sit
-* on floor(delay / LSB). Short charges hold less than the stage's line gives (1.65 mV at 0.25 ns), and with the
-* feed VREF keeps the 2.6 mV that the followers used to take from it. At typical the channel then reads 13 and
-* 116 at 2 and 18 ns, against 12 and 114 without it and 14 and 117 with one and a half units.
-xn_offset drain_held VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About half an IbiasN unit on the held side's load makes the comparator decide later, by about half a count,
+* which takes back the 2.6 mV that the feed leaves on VREF and the charge that a short pulse loses to the dump.
+* Code 0 then ends between 0.12 and 0.24 ns on both stages at tt, ss_cold and ff_hot. Without it code 0 ran
+* past 0.3 ns, and a whole unit left no code 0 on stage 2.
+xn_offset drain_held VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * strobed latch, decide nodes reset high while CLK is low
 * Its input pair sits on the cascoded loads, so its kick stays on the load nodes and settles before the next strobe.

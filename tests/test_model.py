@@ -242,9 +242,19 @@ def test_first_strobe_widths_fail_on_a_garbled_reading():
         fit.first_strobe_widths(shorts[:1], strobes=1)
 
 
-def test_first_strobe_outside_the_short_levels_gives_no_point():
-    # An offset that puts strobe 0's threshold below the shortest charge and strobe 2's above the longest
+def test_first_strobe_outside_the_short_levels():
+    # An offset that puts strobe 0's threshold below the shortest charge, which stands for it, and strobe 2's
+    # above the longest, which gives no point
     shorts = [short(0.1, -0.01, 0.03, 0.09), short(0.35, -0.04, -0.01, 0.05), short(0.6, -0.08, -0.05, 0.01)]
     found, outside = fit.first_strobe_widths(shorts)
-    assert outside == [0, 2]
-    assert dict(found) == pytest.approx({1: 0.1 + 0.25 * 0.75})
+    assert outside == [2]
+    assert dict(found) == pytest.approx({0: 0.1, 1: 0.1 + 0.25 * 0.75})
+
+
+def test_logic_pulse_shorter_than_its_edge_turns_back():
+    # 20 ps of a 100 ps edge reach a fifth of the swing; 1 ns reaches the whole of it
+    text = " ".join(fit.pwl("charge1", False, [100.0, 100.02, 200.0, 201.0]))
+    assert "99.9500n 0 99.9700n {vdd*0.2} 99.9900n 0" in text
+    assert "200.0500n {vdd} 200.9500n {vdd} 201.0500n 0" in text
+    falling = " ".join(fit.pwl("reset1", True, [50.0, 50.03]))
+    assert "49.9500n {vdd} 49.9800n {vdd*0.7} 50.0100n {vdd}" in falling
