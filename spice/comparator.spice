@@ -1,5 +1,5 @@
 * Pestac comparator: PMOS followers, two steered NMOS preamplifier pairs, clocked NMOS latch, cleared output latch
-* In the whole channel no terminal pair of it passes 1.94 V at ff, 1.9 V, 85 C, inside the devices' 1.95 V (terminal_voltages).
+* In the whole channel at ff, 1.9 V, 85 C no terminal pair of it holds more than 1.92 V for 0.5 ns or peaks over 1.945 V.
 
 * logic gates on VDDA
 .subckt comparator_inverter vdda vssa in out wn=0.42 wp=0.84

@@ -112,7 +112,11 @@ def test_block_bench_figures(tmp_path, capsys):
     (tmp_path / "listing.txt").write_text(listing(NMOS, PMOS))
     terminals.block(tmp_path, "run", "m.xchan.")
     printed = capsys.readouterr().out
-    assert "terminal_max = 2.1000" in printed and "vgd_max = 2.0000" in printed
+    # held over 0.5 ns on the 1 ns samples: |VGS| rises 2.1 V/ns to its peak and falls 1.8 V/ns, so the level
+    # held 0.5 ns is 2.1 - 2.1 * 0.5 * 1.8 / 3.9; the PMOS's |VGD| samples read 1.8, 2.0 and 1.8 V from 1 to 3 ns,
+    # so it holds 2.0 - 0.2 * 0.25 = 1.95 V
+    assert "terminal_max = 1.9500" in printed and "vgs_max = 1.6154" in printed
+    assert "terminal_peak = 2.1000" in printed and "vgd_peak = 2.0000" in printed
     assert not (tmp_path / "run.raw").exists()
 
 
@@ -125,10 +129,55 @@ def test_block_bench_without_listing_fails(tmp_path):
 def test_largest_of_each_block(tmp_path, capsys):
     terminals.report(terminals.devices(listing(PMOS, NMOS)), wave(tmp_path))
     printed = capsys.readouterr().out
-    assert "* block xa: largest |VGS| 2.100 V" in printed
-    assert "* block xb: largest |VGS| 2.000 V" in printed
+    assert "* block xa: held |VGS| 1.615 V" in printed and "peak |VGS| 2.100 V" in printed
+    assert "* block xb: held |VGD| 1.950 V" in printed and "peak |VGS| 2.000 V" in printed
 
 
 def test_block_outside_the_prefix_fails():
     with pytest.raises(MeasurementError, match="not under"):
         terminals.blocks({"m.xspad.xc.m": ("a", "b", "c", "d")}, "m.xchan.")
+
+
+# Held levels
+
+def plateau(*segments, step=0.01e-9):
+    """A waveform of flat segments (volts, ns) joined by 10 ps edges, sampled every 10 ps."""
+    points, now = [], 0.0
+    for volts, length in segments:
+        points += [(now + 10e-12, volts), (now + length * 1e-9, volts)]
+        now += length * 1e-9
+    times, volts = zip(*points)
+    time = numpy.arange(0.0, now, step)
+    return time, numpy.interp(time, times, volts)
+
+
+def test_held_level_ignores_a_short_spike():
+    # a 0.2 ns spike to 2.05 V on a 1 ns plateau of 1.80 V
+    time, volts = plateau((0.0, 1.0), (1.80, 0.4), (2.05, 0.2), (1.80, 0.4), (0.0, 1.0))
+    level, since = terminals.held(time, volts, 0.5e-9)
+    assert level == pytest.approx(1.80, abs=2e-4)
+    assert 1.0 <= since * 1e9 <= 1.6
+
+
+@pytest.mark.parametrize("first, second", [((1.90, 0.6), (1.70, 2.0)), ((1.70, 2.0), (1.90, 0.6))])
+def test_held_level_of_the_longer_stretch_either_order(first, second):
+    time, volts = plateau((0.0, 1.0), first, (0.0, 1.0), second, (0.0, 1.0))
+    assert terminals.held(time, volts, 0.5e-9)[0] == pytest.approx(1.90, abs=2e-4)
+    # 0.6 ns is too short to hold for 1 ns, so the 2 ns stretch gives the level
+    assert terminals.held(time, volts, 1.0e-9)[0] == pytest.approx(1.70, abs=2e-4)
+
+
+def test_held_level_from_the_start_time(tmp_path):
+    found = terminals.devices(listing(NMOS))
+    # from 1.5 ns on, |VGS| falls from 1.2 V to 0.3 V at 2 ns and to 0 at 3 ns, so it holds 0.3 V for 0.5 ns
+    late = terminals.worst(wave(tmp_path), found, start_ns=1.5, hold_ns=0.5)
+    assert late["vgs"].volts == pytest.approx(0.3, abs=2e-4)
+    assert terminals.worst(wave(tmp_path), found, start_ns=1.5)["vgs"].volts == pytest.approx(1.2)
+
+
+def test_run_shorter_than_the_hold_fails(tmp_path):
+    found = terminals.devices(listing(NMOS))
+    with pytest.raises(MeasurementError, match="shorter than"):
+        terminals.worst(wave(tmp_path), found, start_ns=2.8, hold_ns=0.5)
+    with pytest.raises(MeasurementError, match="no points"):
+        terminals.worst(wave(tmp_path), found, start_ns=3.5)
