@@ -228,10 +228,11 @@ Bottom codes
 ------------
 
 The bottom_codes bench searches the delays at which each stage's code leaves 0, 1 and 2 on the whole channel
-with the extracted core, at every corner. Its runs are three frames long, up to five side by side in a step,
-and a search takes four to six steps. At tt it took 17 CPU-minutes and 6 minutes of wall time alone
-(``time signoff sim signoff/pestac.toml bottom_codes --corner tt``, on the comparator before its lead was
-steered); ss_cold and ff_hot were not timed alone.
+with the extracted core, at every corner. Its runs are four frames long, so that both conversions start 2 us
+or more into the run, up to six side by side in a step, and a search takes four to six steps. The three corners
+took 247 CPU-minutes and 39 minutes of wall time (``time signoff sim signoff/pestac.toml bottom_codes --corner
+tt,ss_cold,ff_hot --samples 0``), with about as much other work on the machine, against 17 CPU-minutes at tt
+for the earlier three-frame search. No corner was timed alone.
 
 A run of ``.ci/run`` in a fresh clone of commit e705f8a, with the bottom_codes bench in, took 38 minutes
 (2,320 s, 268 CPU-minutes of user time) with no other work on the machine. The channel configuration's rows

@@ -54,18 +54,22 @@ edge       observing stage                                      converting stage
 FRAME, RST_N and GRAY must settle within 2.0 ns after a rising CLK, and the banks change within 2.0 ns of
 it, at every corner (the flow's constraints). FRAME may come early, at least 139 CLK cycles after the last one. A stage that then observes with less than 16
 edges of reset behind it stays in reset until edge 16, and its window opens there. A photon 0.2 ns after a
-falling STOP charges until the next one and reads 126, and one 0.2 ns before it reads 1. On transistors with the
-extracted core, code 1 starts at 0.10 to 0.17 ns and ends at 0.20 to 0.27 ns over both stages at tt, ss_cold and
-ff_hot (the bottom_codes bench).
+falling STOP charges until the next one and reads 126. On transistors with the extracted core, code 1 starts at
+0.17 to 0.23 ns and ends at 0.26 to 0.35 ns over both stages at tt, ss_cold and ff_hot (the bottom_codes bench),
+so a photon 0.2 ns before a falling STOP reads 0 on stage 1 at tt and ff_hot and 1 on stage 2 at ss_cold, and
+on the other stage at each corner it lies within 0.02 ns of the end of code 0. Its ideal code, floor(0.2 ns /
+LSB), is 1.
 
 Transfer
 --------
 
 The ideal code is floor(delay / 156.25 ps), so code 0 and code 127 are each one LSB wide and a delay past
-20 ns reads 127. On transistors with the extracted core, code 0 is 0.9 to 1.1 LSB wide at the three corners and
-codes 1 and 2 are 0.6 to 0.7 LSB wide. A charge shorter than about 0.8 ns holds less than the stage's line, the
-more so the shorter it is, so the held level climbs faster than the line there (the bottom_codes bench, which
-finds each code edge within 0.02 ns).
+20 ns reads 127. On transistors with the extracted core, code 0 is 1.08 to 1.47 LSB wide over both stages at the
+three corners, and codes 1 and 2 are at least 0.48 LSB wide (the bottom_codes bench, which finds each code edge
+within 0.02 ns). A charge under about 0.1 ns holds nothing, because the logic's 100 ps edge does not swing the
+switch's gate to the bottom, and a charge shorter than about 0.8 ns holds less than the stage's line, so the
+held level climbs faster than the line there. The comparator decides about half a count late on purpose, which
+puts the end of code 0 at 0.17 to 0.23 ns, clear of the charges that hold nothing.
 
 .. image:: datasheet_transfer.png
 
@@ -187,19 +191,31 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 19.66 ns
      - 19.92 ns
      - 1.26 ns
-   * - width of code 0, wider stage; narrowest width that codes 1 and 2 can have
-     - ≤ 1.8 LSB; ≥ 0.2 LSB
+   * - width of code 0, wider stage from above and narrower stage from below; narrowest width that codes 1
+       and 2 can have
+     - ≤ 1.8 LSB, ≥ 0.2 LSB; ≥ 0.2 LSB
      -
-     - 0.99; 0.12, 0.48 LSB
-     - 1.11; 0.36, 0.48 LSB
-     - 1.08; 0.48, 0.48 LSB
-     - 0.92; 0.48, 0.60 LSB
-     - 0.16 LSB extracted; schematic under by 0.08 LSB
+     - not run
+     - 1.47, 1.23; 0.60, 0.60 LSB
+     - 1.32, 1.08; 0.48, 0.59 LSB
+     - 1.40, 1.16; 0.72, 0.48 LSB
+     - 0.28 LSB
+   * - largest terminal voltage of a channel transistor held for 0.5 ns (peak)
+     - ≤ 1.95 V
+     -
+     - not run
+     - 1.826 V (1.921 V)
+     - 1.723 V (1.856 V)
+     - 1.930 V (1.999 V)
+     - 0.020 V
 
 The extracted, model, logic, flow and gate-level figures and the core's own range are from the run of
 ``.ci/run`` in a fresh clone of commit e705f8a. The schematic column is one run of ``signoff sim
 signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0 --schematic`` on the same
-circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns.
+circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns,
+and with the terminal voltages from ``signoff sim signoff/pestac.toml bottom_codes terminal_voltages --corner
+tt,ss_cold,ff_hot --samples 0`` on the present circuit, which has half the comparator's earlier centring unit.
+The other rows are from the earlier circuit and are not rerun here.
 Function and the bottom codes are judged on the extracted core. The schematic core is about 3 % steeper,
 because the reference's ratio trim was sized on the extraction, which puts its function figure over the limit,
 and on it stage 2's code 1 is only known to be at least 0.12 LSB wide. Open and listed in the pending list: the

@@ -371,7 +371,7 @@ Code 0 missing on a settled channel
 
    The model's fit read its short charges from 0.1 ns up and dropped a strobe whose threshold lay below them,
    so it kept code 0 where the channel had none. Its short charges now start at 0.02 ns, which holds nothing,
-   and a strobe that decides high at every short charge gets its threshold at the shortest one. With the half
+   and a strobe that decides low at every short charge gets its threshold at the shortest one. With the half
    unit the fit puts code 0's end at 0.21 to 0.23 ns at the three corners, against 0.15 to 0.23 ns on
    transistors.
 

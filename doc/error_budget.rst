@@ -168,7 +168,7 @@ term                                           size              how it is held
 gate driver rise against fall delay            14 ps worst       matched two-stage paths in each driver
 end-of-charge pedestal, after Mp3              +1.2 to +1.6 mV   half-size dummy in antiphase
 stage reset pedestal on Cs                     -3.3 to -5.3 mV   cancelled by four reset units on 4·Cs
-comparator error at the decision               +5.9 to +8.8 mV   set on purpose by the centring unit; the feed
+comparator error at the decision               +3.3 to +7.3 mV   set on purpose by the centring unit; the feed
                                                (0.17 to 1.28 mV  and the steered lead carry the reference
                                                without it, tt)   path's lag
 =============================================  ================  ==============================================
@@ -177,9 +177,11 @@ The comparator's figure is the reference's lead over the held level at the decis
 copies of Cs and 4·Cs, in the comparator bench at 0.05, 0.3 and 0.56 V held and three corners (schematic,
 ``signoff sim signoff/pestac.toml comparator --corner tt,ss_cold,ff_hot``). It takes in the held node's move
 after a 25 V/us charge, what is left of the reference's lag, and the comparator's systematic offset. Nearly all
-of it is the one IbiasN unit on the held side's load, which makes the comparator decide about one count late so
-that the channel's codes sit on floor(delay/LSB): a stage loses the first tens of ps of its charge, which the
-forty times slower reference hardly feels, and a short charge holds less than the stage's line. The channel's code offset is what this table is for, and it is
+of it is the half IbiasN unit on the held side's load, which makes the comparator decide about half a count
+late: a stage loses the first tens of ps of its charge, which the forty times slower reference hardly feels, a
+short charge holds less than the stage's line, and a charge under about 0.1 ns holds nothing, so code 0 must
+end clear of that. The figures are from the present circuit (``signoff sim signoff/pestac.toml comparator
+--corner tt,ss_cold,ff_hot --samples 0``), against 6.5 to 9.5 mV with the whole unit before. The channel's code offset is what this table is for, and it is
 met (function rows and the bottom_codes rows). The comparator's own figure is over its 0.75 mV share and stays
 open (design review, case 20).
 

@@ -36,7 +36,7 @@ benches. Three runs are made one after another on one thread each:
 =================== ==================================================================================
 run                 what it gives
 =================== ==================================================================================
-stage 1, stage 2    the stage is charged for 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 1.25, 9.5 and 17.5 ns,
+stage 1, stage 2    the stage is charged for 0.02, 0.06, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 1.25, 9.5 and 17.5 ns,
                     held 200 ns and converted. The pedestal, the held level just before the pair
                     unparks, the preamplifier output ahead of the first three strobes of each short
                     charge, the threshold and decision delay of each long one, and the reference of
@@ -54,8 +54,9 @@ The short charges give the first three strobes. A strobe's preamplifier output i
 that it decides high and negative for the others, so its threshold lies between two neighbouring short charges,
 where a straight line through their two readings crosses zero, and Voff is the table's VREF at that strobe less
 the line's V at that charge time. Voff there also takes in how far a short charge falls short of the stage's
-line. A CHARGE pulse under about 0.2 ns reaches the switch as a runt, so a 0.1 ns charge holds about 0.9 mV
-less than the pedestal at tt, and the short charges lie close together below 0.2 ns. The first strobes' Voff
+line. A CHARGE pulse under about 0.1 ns reaches the switch as a runt and holds nothing, so the short charges
+lie close together there. The shortest, 0.02 ns, stands for a photon at the falling STOP, and a strobe that
+decides low at every short charge gets its threshold there. The first strobes' Voff
 points are where the model gets the width of code 0 and of the codes just above it. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
 and the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
 few mV of zero at the deciding strobe.
@@ -118,47 +119,52 @@ Results
 -------
 
 The figures below are the model's, fitted on the extracted ramp core with the comparator, gate drivers and clock
-buffer as schematics, from the run of ``.ci/run`` in a fresh clone of commit e705f8a (code_density at each
-corner). The fit's six Voff points are those of strobes 0, 1 and 2 and of codes 8, 60 and 112.
+buffer as schematics, from ``signoff sim signoff/pestac.toml code_density --corner tt,ss_cold,ff_hot --samples
+0`` on the present circuit, with half the comparator's earlier centring unit. The fit's six Voff points are
+those of strobes 0, 1 and 2 and of codes 8, 60 and 112.
 
 ============================= ================ ================ ================
 figure                        tt               ss_cold          ff_hot
 ============================= ================ ================ ================
-dnl_lsb (limit 0.8)           0.262            0.414            0.320
-DNL of code 0, stage 1 / 2    −0.215 / −0.227  +0.031 / +0.031  −0.297 / −0.305
-DNL of code 127, stage 1      +0.219           −0.031           +0.305
-largest inner DNL, stage 1    0.262            0.402            0.320
-fitted LSB, stage 1 (ps)      155.47           154.23           156.70
+dnl_lsb (limit 0.8)           0.363            0.402            0.434
+DNL of code 0, stage 1 / 2    +0.363 / +0.344  +0.402 / +0.398  +0.434 / +0.434
+DNL of code 127, stage 1      −0.359           −0.395           −0.418
+largest inner DNL, stage 1    0.223            0.391            0.273
+fitted LSB, stage 1 (ps)      155.53           154.35           156.79
 slope, stage 1 (uV/ps)        20.99            18.66            23.64
 pedestal, stage 1 (mV)        −4.39            −3.56            −5.39
-t_d, stage 1 (ps)             +24.0            +2.0             +16.5
-Voff at strobes 0, 1, 2 (mV)  2.38, 3.35, 3.89 1.00, 2.33, 3.28 2.86, 4.12, 5.06
-Voff at codes 8, 60, 112 (mV) 5.58, 6.54, 7.67 4.62, 5.04, 6.43 7.30, 8.59, 9.73
-droop, stage 1 (mV/us)        +0.025           +0.022           +0.053
-decision delay (ns)           1.00             1.30             0.73
+t_d, stage 1 (ps)             +23.6            +1.6             +16.1
+end of code 0, stage 1 (ns)   0.213            0.217            0.226
+Voff at strobes 0, 1, 2 (mV)  0.48, 1.21, 1.98 −0.09, 1.19, 2.20 0.15, 1.20, 2.09
+Voff at codes 8, 60, 112 (mV) 3.41, 4.28, 5.58 3.26, 3.68, 5.03 3.93, 5.16, 6.69
+droop, stage 1 (mV/us)        +0.026           +0.023           +0.054
+decision delay (ns)           1.17             1.89             0.87
 ============================= ================ ================ ================
 
-Voff is about 6 mV in the middle of the range because the comparator's centring unit makes it decide late on
+Voff is about 4 mV in the middle of the range because the comparator's centring unit makes it decide late on
 purpose (``spice/comparator.spice``), and it is 2 to 3 mV lower at the first strobes because a short charge
-holds less than the stage's line and Voff takes that in. Codes 1 and 2 are the narrowest at every corner
-(DNL about −0.25 at tt, −0.40 at ss_cold and −0.31 at ff_hot), as on transistors, where the bottom_codes bench
-finds them 0.6 to 0.7 LSB wide. Stage 2 reads within 0.02 of stage 1 everywhere.
+holds less than the stage's line and Voff takes that in. Code 0 is the widest code and code 127 the narrowest at
+every corner, since the late decision moves the whole transfer about a third of an LSB earlier. Stage 2 reads
+within 0.02 of stage 1 everywhere.
 
 The model's code 0 against the transistor channel's, in LSB, is below. The transistor figures are the
-bottom_codes bench's brackets from the same CI run, so each is a range of 0.02 ns.
+bottom_codes bench's brackets (``signoff sim signoff/pestac.toml bottom_codes --corner tt,ss_cold,ff_hot
+--samples 0``, extracted core), each a range of 0.02 ns.
 
 =============== ================ ===============================
 corner          model, stage 1/2 transistors, stage 1 / stage 2
 =============== ================ ===============================
-tt              0.79 / 0.77      0.99 to 1.11 / 0.87 to 0.99
-ss_cold         1.03 / 1.03      0.95 to 1.08 / 0.83 to 0.95
-ff_hot          0.70 / 0.70      0.82 to 0.92 / 0.62 to 0.72
+tt              1.36 / 1.34      1.35 to 1.47 / 1.23 to 1.35
+ss_cold         1.40 / 1.40      1.19 to 1.32 / 1.08 to 1.19
+ff_hot          1.43 / 1.43      1.28 to 1.40 / 1.16 to 1.28
 =============== ================ ===============================
 
-At ss_cold and ff_hot the model's code 0 lies within or next to the transistors' ranges. At tt it is 0.1 to 0.3
-LSB narrower, most of it from the observing stage's held node following VREF (above), which the fit's one-stage
-runs do not have. Before the fit had its short charges the model gave code 0 a DNL of +0.18 at tt while the
-transistors' code 0 was 3.15 LSB wide.
+At tt the model's code 0 lies within the transistors' ranges. At ss_cold and ff_hot it is up to 0.3 LSB wider,
+and on transistors stage 2's code 0 ends about 0.02 ns before stage 1's at every corner, which the fit's
+one-stage runs do not show. The fit reads short charges down to 0.02 ns, which hold nothing, so a channel
+whose code 0 is missing shows it in the model too: a strobe that decides low at every short charge gets its
+threshold at the shortest one. Before that rule, with the comparator's whole centring unit, the model gave code
+0 a DNL of −0.26 at tt while stage 2 of the settled channel had no code 0.
 
 Agreement with the channel
 --------------------------

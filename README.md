@@ -57,28 +57,31 @@ from .noise runs.
 | flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.577, 0.128 (routed) | | | met |
 | gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +23.4, +13.2, 2 (routed) | | | width and codes open |
 | core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.77 | 19.66 | 19.92 | met |
-| bottom_code0: width of code 0, wider stage (LSB) | ≤ 1.8 | | 0.99 | 1.11 | 1.08 | 0.92 | met |
-| bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | 0.12, 0.48 | 0.36, 0.48 | 0.48, 0.48 | 0.48, 0.60 | met |
+| bottom_code0: width of code 0, wider stage, from above (LSB) | ≤ 1.8 | | not run | 1.47 | 1.32 | 1.40 | met |
+| bottom_code0_least: width of code 0, narrower stage, from below (LSB) | ≥ 0.2 | | not run | 1.23 | 1.08 | 1.16 | met |
+| bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | not run | 0.60, 0.60 | 0.48, 0.59 | 0.72, 0.48 | met |
+| terminal_voltage: largest terminal pair of a channel transistor held for 0.5 ns (V) | ≤ 1.95 | | not run | 1.826 | 1.723 | 1.930 | met |
 
-The extracted, model, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh
-clone of commit e705f8a (38 minutes, every planted fault caught). A run of commit 637d7fb, which changes the
-bottom-code search's repeat guard, a shared helper and documents, gave the same figures in 40 minutes. The schematic column is one run of
-`signoff sim signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0
---schematic` on the same circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level
+The bottom-code and terminal-voltage rows are from `signoff sim signoff/pestac.toml bottom_codes
+terminal_voltages --corner tt,ss_cold,ff_hot --samples 0` on the present circuit, whose comparator has half
+its earlier centring unit. The other extracted, model, logic, flow and gate-level figures and core_fsr are from
+a run of `.ci/run` in a fresh clone of commit e705f8a (38 minutes, every planted fault caught), on the circuit
+before the comparator's range mend and the half unit, and the schematic column is one run of `signoff sim
+signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0 --schematic` on that
+circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level
 figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
 5 % derate. The terminal_voltage row is the project's own, in `signoff/pestac.toml`: over a whole-channel run
 from the first FRAME on, it takes for each terminal pair of each transistor the largest level held for 0.5 ns,
 so that switching overshoots at the gate drivers' and the clock buffer's outputs do not count, and it prints
-the peak beside it. The
-bottom_codes rows are the project's own too: the bench searches the
-delays at which each stage's code leaves 0, 1 and 2 to within 0.02 ns, so code 0's width is an upper bound
-and the widths of codes 1 and 2 are lower bounds.
+the peak beside it. The bottom_codes rows are the project's own too. In settled frames, 2 us or more into
+the run, the bench searches the delays at which each stage's code leaves 0, 1 and 2 to within 0.02 ns, with one
+probe of each stage under 0.2 LSB, so code 0's width is bounded from above and from below and the widths of
+codes 1 and 2 from below.
 
-At 2 and 18 ns the extracted channel reads 13 and 116 on both stages at tt, against floor(delay/LSB) of 12 and
-115. The schematic core is about 3 % steeper than the extracted one, because the ratio
+With the half unit a 2 ns photon reads 13 on both stages at tt, ss_cold and ff_hot (a scratch run of the
+bottom_codes decks at fixed delays), against floor(delay/LSB) of 12. The schematic core is about 3 % steeper than the extracted one, because the ratio
 trim was sized on the extraction, so its codes read high (14 and 120) and its code error of 4.94 LSB is over the
-4 LSB of function_typ, which CI judges on the extracted core. On the schematic core stage 1's code 0 also ends
-below the bench's shortest photon of 0.08 ns, and stage 2's code 1 is only known to be at least 0.12 LSB wide.
+4 LSB of function_typ, which CI judges on the extracted core.
 
 ![Channel bench at tt](doc/channel_tt.png)
 
@@ -148,9 +151,9 @@ Still open, each in `signoff/pending` with its figure:
   late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the gate-level run (design
   review case 32). At the same corner the routed CHARGE width minus delay reaches +23.4 ps against 20, and
   it moves with placement.
-- The comparator decides 6.5 to 9.5 mV late against unloaded copies of its inputs (design review case 20).
-  Nearly all of it is the centring unit on the held side's load, which puts the channel's codes on
-  floor(delay/LSB). Three rows of the crossings configuration miss, this one among them.
+- The comparator decides 3.3 to 7.3 mV late against unloaded copies of its inputs (design review case 20).
+  Nearly all of it is the half centring unit on the held side's load, which gives code 0 its width. Three rows
+  of the crossings configuration miss, this one among them.
 - The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
 - CI took 38 minutes, over the specification's 30-minute aim (`doc/ci_time.rst`).
 
