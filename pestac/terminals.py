@@ -30,8 +30,8 @@ STOP_NS = bottom.FIRST_FRAME_NS + len(PHOTONS) * FRAME_NS + measure.READ_AFTER_F
 # Transistors of the channel, as the listing names them after expanding the subcircuits
 CHANNEL = "m.xchan."
 PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vdb": ("d", "b"), "vsb": ("s", "b")}
-# A voltage is judged by the level it holds for this long. Switching edges overshoot the rails for 20 to 150 ps, as
-# the kit's own standard cells do in the same run, and overstress checks filter glitches that short.
+# A voltage is judged by the level it holds for this long, so that the switching overshoots at the gate drivers'
+# and the clock buffer's outputs, shorter than this, do not count. The peaks are printed beside.
 HOLD_NS = 0.5
 # Resolution of the held level's search
 HOLD_TOLERANCE_V = 1e-4
