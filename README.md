@@ -155,7 +155,8 @@ Still open, each in `signoff/pending` with its figure:
   Nearly all of it is the half centring unit on the held side's load, which gives code 0 its width. Three rows
   of the crossings configuration miss, this one among them.
 - The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
-- CI took 38 minutes, over the specification's 30-minute aim (`doc/ci_time.rst`).
+- CI took 38 minutes on commit e705f8a, over the specification's 30-minute aim, and is longer now that the
+  bottom-code search runs settled four-frame decks. Its present time is not measured yet (`doc/ci_time.rst`).
 
 The design's history is in `doc/design_notes.rst`, the error budget with the measured spread in
 `doc/error_budget.rst`, the reviews with the test that covers each finding in `doc/design_review.rst`, and
