@@ -114,7 +114,8 @@ xlead VSSA VBN drain_held drain_ref RAMP RAMP_B comparator_lead
 * About half an IbiasN unit on the held side's load makes the comparator decide later, by about half a count,
 * which takes back the 2.6 mV that the feed leaves on VREF and the charge that a short pulse loses to the dump.
 * Code 0 then ends between 0.12 and 0.24 ns on both stages at tt, ss_cold and ff_hot. Without it code 0 ran
-* past 0.3 ns, and a whole unit left no code 0 on stage 2.
+* past 0.3 ns, and a whole unit left no code 0 on stage 2. The size was chosen on whole-channel runs of the
+* bottom_codes decks, not on a block bench; the comparator bench only measures what it does (comparator_review).
 xn_offset drain_held VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * strobed latch, decide nodes reset high while CLK is low
