@@ -147,6 +147,17 @@ Planted dnl fault not caught after the fit got its short charges
    no point and a printed note, and only readings that rise with the charge fail. With the fault the
    code-density test now reads 3.57 to 3.91 LSB, and CI caught it.
 
+Planted dnl fault not caught once short charges reached 0.02 ns
+   In the CI run of 4c9312c the pair_reference_width fault again left the dnl row with no value at every
+   corner. With the fault, strobes 0 and 1 both decide low at every short charge, and each was put at the
+   shortest one, 0.02 ns. The table then held two Voff at one held level, and the model stopped because its
+   offset levels must rise. Only the last strobe that decides low at every short charge now gives a point
+   there; the earlier ones, with VREF lower, decide no sooner in the model, and the fit prints a note for each.
+   With the fault, ``signoff sim signoff/pestac.toml code_density --corner tt`` (a copy of the tree with the
+   fault's patch applied) reads dnl 1.93 LSB, with codes 0 and 1 missing on both stages. Without the fault,
+   strobe 0 crosses at 0.21 to 0.23 ns in the code_density runs at tt, ss_cold and ff_hot, so no strobe lies
+   below the short charges and the fit is unchanged.
+
 Comparator and drivers
 ----------------------
 

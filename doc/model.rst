@@ -55,8 +55,9 @@ that it decides high and negative for the others, so its threshold lies between 
 where a straight line through their two readings crosses zero, and Voff is the table's VREF at that strobe less
 the line's V at that charge time. Voff there also takes in how far a short charge falls short of the stage's
 line. A CHARGE pulse under about 0.1 ns reaches the switch as a runt and holds nothing, so the short charges
-lie close together there. The shortest, 0.02 ns, stands for a photon at the falling STOP, and a strobe that
-decides low at every short charge gets its threshold there. The first strobes' Voff
+lie close together there. The shortest, 0.02 ns, stands for a photon at the falling STOP. Where strobes
+decide low at every short charge, the last of them gets its threshold there, and the earlier ones give no
+point, since the table holds one Voff a level and an earlier strobe, with VREF lower, decides no sooner. The first strobes' Voff
 points are where the model gets the width of code 0 and of the codes just above it. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
 and the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
 few mV of zero at the deciding strobe.

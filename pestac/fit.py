@@ -309,14 +309,17 @@ def first_strobe_widths(shorts, strobes=FIRST_STROBES):
 
     The output falls as the held level rises past VREF, so strobe k's threshold lies between the two neighbouring
     levels whose readings go from positive to negative, on a straight line through them. A strobe that reads low at
-    every level has its threshold at or below the shortest charge and is put there, so a missing code 0 stays
-    missing. A strobe that reads high at every level has its threshold above the longest and gives no point. A
-    reading that rises with the charge fails.
+    every level has its threshold at or below the shortest charge. The last such strobe is put there, so missing
+    codes stay missing; the earlier ones are returned as bounded, since the model's offset table holds one point a
+    level and a strobe with a lower VREF cannot decide where a later one does not. A strobe that reads high at every
+    level has its threshold above the longest and gives no point. A reading that rises with the charge fails.
+
+    Returns the (strobe, width) points, the strobes above the longest charge and the bounded strobes.
     """
     ordered = sorted(shorts, key=lambda one: one.width_ns)
     if len(ordered) < 2:
         raise MeasurementError("the first strobes need two or more short levels")
-    found, outside = [], []
+    found, outside, below = [], [], []
     for k in range(strobes):
         readings = [round(one.preamp[k], 4) for one in ordered]
         falls = [(low, high) for low, high in zip(ordered, ordered[1:]) if low.preamp[k] > 0 >= high.preamp[k]]
@@ -324,7 +327,7 @@ def first_strobe_widths(shorts, strobes=FIRST_STROBES):
         if rises or len(falls) > 1:
             raise MeasurementError(f"strobe {k}'s preamplifier output does not fall once over the short levels: {readings}")
         if not falls and ordered[0].preamp[k] <= 0:
-            found.append((k, ordered[0].width_ns))
+            below.append(k)
             continue
         if not falls:
             outside.append(k)
@@ -332,7 +335,9 @@ def first_strobe_widths(shorts, strobes=FIRST_STROBES):
         low, high = falls[0]
         fraction = low.preamp[k] / (low.preamp[k] - high.preamp[k])
         found.append((k, low.width_ns + fraction * (high.width_ns - low.width_ns)))
-    return found, outside
+    if below:
+        found = sorted(found + [(below[-1], ordered[0].width_ns)])
+    return found, outside, below[:-1]
 
 
 def offset_at(offsets, volts):
@@ -412,9 +417,12 @@ def combine(runs, droops):
             offsets.append((line, reference_at(reference, one.threshold_ns - one.ramp_ns) - held))
         # Strobe k decides k + 1 CLK periods after the ramp starts. The short charges are read against the line
         # too, so Voff there also takes in how far a short charge falls short of it.
-        found, outside = first_strobe_widths(run.shorts)
+        found, outside, bounded = first_strobe_widths(run.shorts)
         for k in outside:
             print(f"note: stage {stage}: the short charges do not straddle strobe {k}'s threshold, which gives no point")
+        for k in bounded:
+            print(f"note: stage {stage}: strobe {k} reads low at every short charge, and a later strobe's point at "
+                  f"the shortest charge stands for it")
         for k, width in found:
             print(f"fit_strobe{k}_stage{stage}_ns = {width:.4f}")
             line = run.pedestal_v + slope * (width - delay)

@@ -217,9 +217,9 @@ def short(width, *readings):
 def test_first_strobe_widths_known_answer():
     # Strobe 0 crosses three quarters of the way from 0.1 to 0.35 ns, strobes 1 and 2 between 0.35 and 0.6 ns.
     shorts = [short(0.1, 0.03, 0.06, 0.09), short(0.35, -0.01, 0.02, 0.05), short(0.6, -0.05, -0.02, -0.05)]
-    found, outside = fit.first_strobe_widths(shorts)
+    found, outside, bounded = fit.first_strobe_widths(shorts)
     found = dict(found)
-    assert outside == []
+    assert outside == [] and bounded == []
     assert found[0] == pytest.approx(0.2875)
     assert found[1] == pytest.approx(0.475)
     assert found[2] == pytest.approx(0.35 + 0.25 * 0.5)
@@ -246,9 +246,20 @@ def test_first_strobe_outside_the_short_levels():
     # An offset that puts strobe 0's threshold below the shortest charge, which stands for it, and strobe 2's
     # above the longest, which gives no point
     shorts = [short(0.1, -0.01, 0.03, 0.09), short(0.35, -0.04, -0.01, 0.05), short(0.6, -0.08, -0.05, 0.01)]
-    found, outside = fit.first_strobe_widths(shorts)
-    assert outside == [2]
+    found, outside, bounded = fit.first_strobe_widths(shorts)
+    assert outside == [2] and bounded == []
     assert dict(found) == pytest.approx({0: 0.1, 1: 0.1 + 0.25 * 0.75})
+
+
+def test_first_strobes_below_the_shortest_charge_give_one_point():
+    # Strobes 0 and 1 read low at every level, as when codes 0 and 1 are missing: only strobe 1 gives a point, at
+    # the shortest charge, so that the offset table keeps one point a level; strobe 2 crosses at 0.225 ns
+    shorts = [short(0.1, -0.02, -0.01, 0.03), short(0.35, -0.06, -0.04, -0.03), short(0.6, -0.09, -0.07, -0.06)]
+    for order in (shorts, shorts[::-1]):
+        found, outside, bounded = fit.first_strobe_widths(order)
+        assert outside == [] and bounded == [0]
+        assert [k for k, _ in found] == [1, 2]
+        assert dict(found) == pytest.approx({1: 0.1, 2: 0.225})
 
 
 def test_logic_pulse_shorter_than_its_edge_turns_back():
