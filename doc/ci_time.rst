@@ -242,3 +242,12 @@ it. A run of commit 5afdb89 just before took 38 minutes as well, and one of comm
 on the machine that day (``signoff sim signoff/pestac.toml channel --corner tt``), against about 12 minutes a
 run in the CI runs above. The change adds work rather than removes it, so the shorter time comes from the
 machine, which was not looked into further. The specification's 30-minute aim is still missed.
+
+A run of ``.ci/run`` in a fresh clone of commit 111c768, with the settled four-frame search, took 102 minutes
+(6,093 s) with no other work on the machine. The channel configuration's rows took 5,437 s and its four
+planted faults 643 s, with the crossings (704 s) and ramp core configurations beside it. Going by the times of
+the run folders' files, the 33 channel runs and the three linearity runs ended at 02:22 and 02:09, 42 and 29
+minutes after the rows started. signoff started bottom_codes after the channel runs, at 02:22, and it ended at
+03:10: its three corners ran up to six decks each beside the model, code-density and terminal-voltage benches,
+a load of 20 to 23 on the 8 cores, and for its last 16 minutes it ran alone. The search is now the longest
+bench and the last to end.

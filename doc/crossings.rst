@@ -116,8 +116,9 @@ at one crossing read comparator_error 7.45 mV at ss_cold_1v7_low_rc, nearly all 
 core_droop 1.03 mV there, and core_reference_reset 0.85 and 2.14 mV at ss_cold_1v7_low_rc and ff_hot_1v7.
 Every other row of the configuration is met. ``make crossings`` was not run again on this design, so the
 other crossings of these rows and results/crossings.md are still those of the design before. The centring
-unit has since been halved (design notes, "Code 0 missing on a settled channel"), and the comparator bench at
-ss_cold then reads 7.33 mV. The crossings were not run on that circuit.
+unit has since been halved (design notes, "Code 0 missing on a settled channel"). In the CI run of commit
+111c768, with the half unit, comparator_error reads 5.51 mV at ss_cold_1v7_low_rc, and core_droop (1.03 mV)
+and core_reference_reset (0.85 and 2.14 mV) read as before. ``make crossings`` was not run on that circuit.
 
 Bias
 ~~~~

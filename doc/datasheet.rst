@@ -98,59 +98,59 @@ and C). The margin is the worst distance to the limit over the columns shown.
    * - largest \|code − delay/LSB\| at 2 and 18 ns
      - ≤ 4 LSB at tt, ≤ 12 at every corner
      -
-     - 4.94 LSB
-     - 0.94 LSB
-     - 1.65 LSB
-     - 0.92 LSB
-     - 3.06 LSB extracted; schematic over by 0.94 LSB
+     - 3.94 LSB
+     - 0.33 LSB
+     - 0.65 LSB
+     - 0.48 LSB
+     - 3.67 LSB extracted; schematic 0.06 LSB
    * - full-scale range, stage 1 / stage 2
      - 18.4 to 21.6 ns
      -
-     - 19.46 / 19.38 ns
+     - 19.35 / 19.46 ns
      - 19.88 / 19.92 ns
-     - 19.69 / 19.77 ns
+     - 19.88 / 19.92 ns
      - 20.12 / 20.16 ns
-     - 1.29 ns
+     - 1.44 ns
    * - INL at seven delays, stage 1 / stage 2
      - ≤ 2 LSB
      -
-     - 0.29 / 0.43 LSB
+     - 0.46 / 0.29 LSB
      - 0.54 / 0.71 LSB
-     - 0.43 / 0.43 LSB
-     - 0.53 / 1.14 LSB
-     - 0.86 LSB
+     - 0.54 / 0.71 LSB
+     - 0.75 / 0.71 LSB
+     - 1.25 LSB
    * - rms timing noise, estimate from .noise
      - ≤ 40 ps (stretch ≤ 20)
      -
-     - 17.5 ps
-     - 19.6 ps
-     - 20.6 ps
-     - 18.8 ps
-     - 19.4 ps (stretch: -0.6 ps)
+     - 17.3 ps
+     - 19.4 ps
+     - 20.4 ps
+     - 18.6 ps
+     - 19.6 ps (stretch: -0.4 ps)
    * - code spread, 30 mismatch samples, stage 1 at 2 / 18 ns; stage 2
      - ≤ 1.5 LSB at tt
      -
      - not run
-     - 0.60 / 1.00; 0.55 / 1.00 LSB
+     - 0.71 / 1.07; 0.58 / 1.05 LSB
      -
      -
-     - 0.50 LSB
+     - 0.43 LSB
    * - average analog power at 500 k/s
      - ≤ 160 uW at tt
      -
-     - 131.0 uW
-     - 131.2 uW
+     - 128.9 uW
+     - 129.1 uW
      -
      -
-     - 28.8 uW
+     - 30.9 uW
    * - DNL over all 128 codes, code density
      - ≤ 0.8 LSB
-     - 0.262 / 0.414 / 0.320 LSB (tt / ss_cold / ff_hot)
+     - 0.363 / 0.402 / 0.434 LSB (tt / ss_cold / ff_hot)
      -
      -
      -
      -
-     - 0.386 LSB
+     - 0.366 LSB
    * - model code against channel code, seven delays each stage
      - ≤ 1 LSB at tt
      - 1 LSB
@@ -195,7 +195,7 @@ and C). The margin is the worst distance to the limit over the columns shown.
        and 2 can have
      - ≤ 1.8 LSB, ≥ 0.2 LSB; ≥ 0.2 LSB
      -
-     - not run
+     - 1.11, 0.99; 0.48, 0.48 LSB
      - 1.47, 1.23; 0.60, 0.60 LSB
      - 1.32, 1.08; 0.48, 0.59 LSB
      - 1.40, 1.16; 0.72, 0.48 LSB
@@ -209,16 +209,14 @@ and C). The margin is the worst distance to the limit over the columns shown.
      - 1.930 V (1.999 V)
      - 0.020 V
 
-The extracted, model, logic, flow and gate-level figures and the core's own range are from the run of
-``.ci/run`` in a fresh clone of commit e705f8a. The schematic column is one run of ``signoff sim
+The extracted, model, logic, flow and gate-level figures, the core's own range, the code widths and the
+terminal voltages are from the run of ``.ci/run`` in a fresh clone of commit 111c768, on the present circuit,
+which has half the comparator's earlier centring unit. The schematic column is one run of ``signoff sim
 signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0 --schematic`` on the same
-circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns,
-and with the terminal voltages from ``signoff sim signoff/pestac.toml bottom_codes terminal_voltages --corner
-tt,ss_cold,ff_hot --samples 0`` on the present circuit, which has half the comparator's earlier centring unit.
-The other rows are from the earlier circuit and are not rerun here.
+circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns.
 Function and the bottom codes are judged on the extracted core. The schematic core is about 3 % steeper,
-because the reference's ratio trim was sized on the extraction, which puts its function figure over the limit,
-and on it stage 2's code 1 is only known to be at least 0.12 LSB wide. Open and listed in the pending list: the
+because the reference's ratio trim was sized on the extraction, which leaves its function figure 0.06 LSB
+inside the limit. Open and listed in the pending list: the
 gate-level code errors (two photons 0.2 ns after a falling STOP that read 127 at the slow corner, because the
 routed CHARGE_REF rises late, design review case 32), the routed CHARGE width at the slow corner, and the
 stretch noise row at ss_cold.
@@ -259,6 +257,6 @@ Plots
 
 ``make datasheet`` runs the benches that the plots need at the three corners and draws the plots with
 ``doc/datasheet.py``, which reads the logs of those runs. The plots here were drawn by the same script from
-the logs of the CI run of b914142 and, for the DNL, of the code_density runs after the bench was mended.
+the logs of the CI run of 111c768 (``python3 doc/datasheet.py --run build/signoff/pestac`` in its clone).
 ``make datasheet`` itself was not run end to end. The layout plot is drawn by ``doc/plot_layout.py``
 from ``build/gds/ramp_core.gds``.

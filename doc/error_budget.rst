@@ -112,9 +112,9 @@ within the devices' range). The current ratio spreads more than the
 quantisation the root sum of squares is about 0.5 LSB at 2 ns and 1.0 LSB at 18 ns, under the 1.5 LSB of the
 spread rows. The comparator is just under the 1.5 mV that we aim at.
 
-The whole channel, with the extracted core and the reworked comparator, gives 0.50 and 1.13 LSB on stage 1
-and 0.72 and 1.16 LSB on stage 2 at 2 and 18 ns over the same 30 samples (the spread rows of the CI run of
-commit 0b6b498), close to that estimate.
+The whole channel, with the extracted core and the present comparator, gives 0.71 and 1.07 LSB on stage 1
+and 0.58 and 1.05 LSB on stage 2 at 2 and 18 ns over the same 30 samples (the spread rows of the CI run of
+commit 111c768), close to that estimate.
 
 The comparator's terms follow from the threshold shift that a known gate offset on one device produces in the
 same bench at tt (schematic). A follower or a pair device moves the threshold by its own offset, a latch input

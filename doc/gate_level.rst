@@ -31,8 +31,8 @@ EVENT and STOP lines        four buf_2 each                        match each ot
 STOP inverter               clkinvlp_2                             places the stop aperture on STOP
 photon flip-flops, replica  dfrtp_4                                clock-to-Q follows the net length less
 photon and replica loads    buf_2, replica buf_4                   same loads on photon and replica
-CHARGE gate                 buf_2 (START), inv_2 (FINISH), nand2_1, matches the two edges of CHARGE
-                            inv_1 driving the pin
+CHARGE gate                 buf_2 (START), inv_2 (FINISH),         matches the two edges of CHARGE
+                            nand2_1, inv_1 driving the pin
 start, stop and rearm       dfrtp_1, dfrtn_1 (rearm)               as synthesized
 =========================== ====================================== ===================================
 

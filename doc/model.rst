@@ -124,23 +124,23 @@ buffer as schematics, from ``signoff sim signoff/pestac.toml code_density --corn
 0`` on the present circuit, with half the comparator's earlier centring unit. The fit's six Voff points are
 those of strobes 0, 1 and 2 and of codes 8, 60 and 112.
 
-============================= ================ ================ ================
-figure                        tt               ss_cold          ff_hot
-============================= ================ ================ ================
-dnl_lsb (limit 0.8)           0.363            0.402            0.434
-DNL of code 0, stage 1 / 2    +0.363 / +0.344  +0.402 / +0.398  +0.434 / +0.434
-DNL of code 127, stage 1      −0.359           −0.395           −0.418
-largest inner DNL, stage 1    0.223            0.391            0.273
-fitted LSB, stage 1 (ps)      155.53           154.35           156.79
-slope, stage 1 (uV/ps)        20.99            18.66            23.64
-pedestal, stage 1 (mV)        −4.39            −3.56            −5.39
-t_d, stage 1 (ps)             +23.6            +1.6             +16.1
-end of code 0, stage 1 (ns)   0.213            0.217            0.226
-Voff at strobes 0, 1, 2 (mV)  0.48, 1.21, 1.98 −0.09, 1.19, 2.20 0.15, 1.20, 2.09
-Voff at codes 8, 60, 112 (mV) 3.41, 4.28, 5.58 3.26, 3.68, 5.03 3.93, 5.16, 6.69
-droop, stage 1 (mV/us)        +0.026           +0.023           +0.054
-decision delay (ns)           1.17             1.89             0.87
-============================= ================ ================ ================
+============================= ================= ================= =================
+figure                        tt                ss_cold           ff_hot
+============================= ================= ================= =================
+dnl_lsb (limit 0.8)           0.363             0.402             0.434
+DNL of code 0, stage 1 / 2    +0.363 / +0.344   +0.402 / +0.398   +0.434 / +0.434
+DNL of code 127, stage 1      −0.359            −0.395            −0.418
+largest inner DNL, stage 1    0.223             0.391             0.273
+fitted LSB, stage 1 (ps)      155.53            154.35            156.79
+slope, stage 1 (uV/ps)        20.99             18.66             23.64
+pedestal, stage 1 (mV)        −4.39             −3.56             −5.39
+t_d, stage 1 (ps)             +23.6             +1.6              +16.1
+end of code 0, stage 1 (ns)   0.213             0.217             0.226
+Voff at strobes 0, 1, 2 (mV)  0.48, 1.21, 1.98  −0.09, 1.19, 2.20  0.15, 1.20, 2.09
+Voff at codes 8, 60, 112 (mV) 3.41, 4.28, 5.58  3.26, 3.68, 5.03  3.93, 5.16, 6.69
+droop, stage 1 (mV/us)        +0.026            +0.023            +0.054
+decision delay (ns)           1.17              1.89              0.87
+============================= ================= ================= =================
 
 Voff is about 4 mV in the middle of the range because the comparator's centring unit makes it decide late on
 purpose (``spice/comparator.spice``), and it is 2 to 3 mV lower at the first strobes because a short charge
@@ -163,30 +163,29 @@ ff_hot          1.43 / 1.43      1.28 to 1.40 / 1.16 to 1.28
 At tt the model's code 0 lies within the transistors' ranges. At ss_cold and ff_hot it is up to 0.3 LSB wider,
 and on transistors stage 2's code 0 ends about 0.02 ns before stage 1's at every corner, which the fit's
 one-stage runs do not show. The fit reads short charges down to 0.02 ns, which hold nothing, so a channel
-whose code 0 is missing shows it in the model too: a strobe that decides low at every short charge gets its
-threshold at the shortest one. Before that rule, with the comparator's whole centring unit, the model gave code
+whose code 0 is missing shows it in the model too: the last strobe that decides low at every short charge
+gets its threshold at the shortest one. Before that rule, with the comparator's whole centring unit, the model gave code
 0 a DNL of −0.26 at tt while stage 2 of the settled channel had no code 0.
 
 Agreement with the channel
 --------------------------
 
-The agreement figure is from the run of ``.ci/run`` in a fresh clone of commit e705f8a. The delays are those
-measured at the channel's pins. agreement_lsb is 1 against the limit of 1, so the row is met with no margin.
+The agreement figure is from the run of ``.ci/run`` in a fresh clone of commit 111c768, with the half
+centring unit. The delays are those measured at the channel's pins. agreement_lsb is 1 against the limit of 1,
+so the row is met with no margin.
 
 =========== ======== ======== ======== ======== ======== ======== ========
-delay (ns)  0.996    3.808    6.620    9.433    12.246   15.058   17.871
+delay (ns)  0.996    3.808    6.621    9.433    12.246   15.058   17.871
 =========== ======== ======== ======== ======== ======== ======== ========
-channel, 1  7        25       43       61       79       97       115
-model, 1    7        25       43       61       79       97       115
-channel, 2  7        25       43       61       79       98       114
-model, 2    7        25       43       61       79       97       115
+channel, 1  6        24       42       60       78       96       115
+model, 1    6        24       42       60       78       96       114
+channel, 2  7        24       42       60       78       97       114
+model, 2    6        24       42       60       78       96       114
 =========== ======== ======== ======== ======== ======== ======== ========
 
-Two conversions of stage 2 differ by one code. Stage 2 at 15.06 ns starts its conversion while stage 1 is
-charged for the next photon at edge 1 of the same frame, so the charge spans the pair's unpark at edge 4
-(design review case 31). Stage 2 at 17.87 ns reads one code lower than stage 1 on the channel, while the
-model, whose stages differ by less than 0.02 LSB, gives both 115. In the run before the comparator's lead was
-steered, stage 2 at 15.06 ns and stage 1 at 17.87 ns differed.
+Three conversions differ by one code, each with the channel one code higher. Stage 2 at 15.06 ns starts its
+conversion while stage 1 is charged for the next photon at edge 1 of the same frame, so the charge spans the
+pair's unpark at edge 4 (design review case 31). The stage 1 column is 15.0584 ns and stage 2's 15.0571 ns.
 
 The model bench runs the channel as three decks side by side, one for each group of delay pairs, with the fit
 beside them. In earlier runs that took 27.5 CPU-minutes and 10.8 minutes of wall time on a shared machine
@@ -197,21 +196,21 @@ Planted fault
 
 ``tests/faults/pair_reference_width.patch`` leaves the reference-side input device of each preamplifier pair at
 40 um instead of 48 um. It is entered as the fault ``pair_reference_width`` with fails = "spec:dnl". The CI run
-of commit e705f8a caught it at all three corners. The patch was also applied with ``patch -p1`` to a copy of the
-tree (with its build folder, without build/sim), and ``signoff sim signoff/pestac.toml code_density --corner
-tt,ss_cold,ff_hot --samples 0`` was run there, which gave the same dnl_lsb as CI.
+of commit 111c768 caught it at all three corners. The patch was also applied to a copy of the tree, and
+``signoff sim signoff/pestac.toml code_density --corner tt`` there gave the same dnl_lsb at tt as CI.
 
-=========================== ======== ======== ========
-figure                      tt       ss_cold  ff_hot
-=========================== ======== ======== ========
-dnl_lsb, present design     0.262    0.414    0.320
-dnl_lsb, with the fault     3.566    3.648    3.914
-Voff at code 60 (mV)        +6.54    +5.04    +8.59
-Voff at code 60, fault (mV) +14.23   +12.10   +17.10
-=========================== ======== ======== ========
+================================== ======== ======== ========
+figure                             tt       ss_cold  ff_hot
+================================== ======== ======== ========
+dnl_lsb, present design            0.363    0.402    0.434
+dnl_lsb, with the fault            1.930    1.945    1.914
+strobe 0's threshold, stage 1 (ns) 0.213    0.217    0.226
+================================== ======== ======== ========
 
-The pair's offset moves every code up by two to three LSB. No short charge then decides high at the first
-three strobes, so those strobes give the fit no point and it prints a note, the lowest codes are never hit
-(DNL −1), and code 127 takes 4.6 to 4.9 codes' share (DNL +3.6 to +3.9). The bench runs to its end at every
+The pair's offset moves every code up by about two LSB. Strobes 0 and 1 then decide low at every short charge,
+the fit puts strobe 1 at the shortest charge and prints a note for strobe 0, codes 0 and 1 are never hit
+(DNL −1), and code 127 takes about three codes' share (DNL +1.9). The bench runs to its end at every
 corner, so the fault fails the row and does not crash the bench. In the first CI run with the short charges
-(commit 5afdb89) the fit stopped at that point instead, the row had no value, and the fault was not caught.
+(commit 5afdb89) the fit stopped at that point instead, and in the CI run of commit 4c9312c the model stopped
+because both strobes stood at the shortest charge, two offsets at one level; each time the row had no value
+and the fault was not caught (design notes).

@@ -45,31 +45,28 @@ from .noise runs.
 
 | row | limit | model | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function_corners: largest \|code − delay/LSB\| at 2 and 18 ns | ≤ 4 LSB at tt, ≤ 12 | | 4.94 | 0.94 | 1.65 | 0.92 | met |
-| fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.46 / 19.38 | 19.88 / 19.92 | 19.69 / 19.77 | 20.12 / 20.16 | met |
-| inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.29 / 0.43 | 0.54 / 0.71 | 0.43 / 0.43 | 0.53 / 1.14 | met |
-| timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.5 | 19.60 | 20.58 | 18.75 | met; stretch missed at ss_cold |
-| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.60, 1.00; 0.55, 1.00 | | | met |
-| power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 131.0 | 131.2 | | | met |
-| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.262 / 0.414 / 0.320 | | | | | met |
+| function_typ, function_corners: largest \|code − delay/LSB\| at 2 and 18 ns | ≤ 4 LSB at tt, ≤ 12 | | 3.94 | 0.33 | 0.65 | 0.48 | met |
+| fsr_stage1, fsr_stage2: full-scale range (ns) | 18.4 to 21.6 | | 19.35 / 19.46 | 19.88 / 19.92 | 19.88 / 19.92 | 20.12 / 20.16 | met |
+| inl_stage1, inl_stage2: largest residue at seven delays (LSB) | ≤ 2 | | 0.46 / 0.29 | 0.54 / 0.71 | 0.54 / 0.71 | 0.75 / 0.71 | met |
+| timing_noise: estimate from .noise (ps rms) | ≤ 40 (stretch 20) | | 17.34 | 19.44 | 20.42 | 18.58 | met; stretch missed at ss_cold |
+| spread at 2 and 18 ns, stage 1; stage 2: sigma of 30 samples (LSB) | ≤ 1.5 at tt | | not run | 0.71, 1.07; 0.58, 1.05 | | | met |
+| power: VDDA at 500 k/s (uW) | ≤ 160 at tt | | 128.9 | 129.1 | | | met |
+| dnl: largest \|DNL\| of the model's code-density test (LSB) | ≤ 0.8 | 0.363 / 0.402 / 0.434 | | | | | met |
 | model_agreement: largest \|model − channel\| at seven delays (LSB) | ≤ 1 at tt | 1 (against extracted) | | | | | met, no margin |
 | logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | | met |
 | flow: violations, setup and hold slack (ns) | 0, ≥ 0 | | | 0, 0.577, 0.128 (routed) | | | met |
 | gate_level: CHARGE width − delay, aperture centre (ps), code errors | ±20, ±20, 0 | | | +23.4, +13.2, 2 (routed) | | | width and codes open |
 | core_fsr: the core alone, stage farther from 20 ns (ns) | 18.4 to 21.6 | | not run | 19.77 | 19.66 | 19.92 | met |
-| bottom_code0: width of code 0, wider stage, from above (LSB) | ≤ 1.8 | | not run | 1.47 | 1.32 | 1.40 | met |
-| bottom_code0_least: width of code 0, narrower stage, from below (LSB) | ≥ 0.2 | | not run | 1.23 | 1.08 | 1.16 | met |
-| bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | not run | 0.60, 0.60 | 0.48, 0.59 | 0.72, 0.48 | met |
+| bottom_code0: width of code 0, wider stage, from above (LSB) | ≤ 1.8 | | 1.11 | 1.47 | 1.32 | 1.40 | met |
+| bottom_code0_least: width of code 0, narrower stage, from below (LSB) | ≥ 0.2 | | 0.99 | 1.23 | 1.08 | 1.16 | met |
+| bottom_code1, bottom_code2: narrowest width that codes 1 and 2 can have (LSB) | ≥ 0.2 | | 0.48, 0.48 | 0.60, 0.60 | 0.48, 0.59 | 0.72, 0.48 | met |
 | terminal_voltage: largest terminal pair of a channel transistor held for 0.5 ns (V) | ≤ 1.95 | | not run | 1.826 | 1.723 | 1.930 | met |
 
-The bottom-code and terminal-voltage rows are from `signoff sim signoff/pestac.toml bottom_codes
-terminal_voltages --corner tt,ss_cold,ff_hot --samples 0` on the present circuit, whose comparator has half
-its earlier centring unit. The other extracted, model, logic, flow and gate-level figures and core_fsr are from
-a run of `.ci/run` in a fresh clone of commit e705f8a (38 minutes, every planted fault caught), on the circuit
-before the comparator's range mend and the half unit, and the schematic column is one run of `signoff sim
-signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --samples 0 --schematic` on that
-circuit. The model agreement is CI's (`doc/model.rst` has its codes). The gate-level
-figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
+The extracted, model, logic, flow and gate-level figures and core_fsr are from a run of `.ci/run` in a fresh
+clone of commit 111c768 (102 minutes, every planted fault caught), on the present circuit, whose comparator
+has half its earlier centring unit, and the schematic column is one run of `signoff sim signoff/pestac.toml
+channel power noise linearity bottom_codes --corner tt --samples 0 --schematic` on the same circuit.
+`doc/model.rst` has the codes behind the model agreement. The gate-level figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
 5 % derate. The terminal_voltage row is the project's own, in `signoff/pestac.toml`: over a whole-channel run
 from the first FRAME on, it takes for each terminal pair of each transistor the largest level held for 0.5 ns,
 so that switching overshoots at the gate drivers' and the clock buffer's outputs do not count, and it prints
@@ -78,10 +75,11 @@ the run, the bench searches the delays at which each stage's code leaves 0, 1 an
 probe of each stage under 0.2 LSB, so code 0's width is bounded from above and from below and the widths of
 codes 1 and 2 from below.
 
-With the half unit a 2 ns photon reads 13 on both stages at tt, ss_cold and ff_hot (a scratch run of the
-bottom_codes decks at fixed delays), against floor(delay/LSB) of 12. The schematic core is about 3 % steeper than the extracted one, because the ratio
-trim was sized on the extraction, so its codes read high (14 and 120) and its code error of 4.94 LSB is over the
-4 LSB of function_typ, which CI judges on the extracted core.
+In that CI run the channel bench's 1.98 ns photon reads 13 and its 17.98 ns photon 115 on both stages at tt,
+against delay/LSB of 12.67 and 115.07, so 2 ns reads one code over floor(delay/LSB). The schematic core is
+about 3 % steeper than the extracted one, because the ratio trim was sized on the extraction, so its codes read
+high (13 and 14 at 1.98 ns, 119 at 17.98 ns) and its code error of 3.94 LSB is just inside the 4 LSB of
+function_typ, which CI judges on the extracted core.
 
 ![Channel bench at tt](doc/channel_tt.png)
 
@@ -151,12 +149,13 @@ Still open, each in `signoff/pending` with its figure:
   late and makes a photon 0.2 ns after a falling STOP read 127 instead of 126 in the gate-level run (design
   review case 32). At the same corner the routed CHARGE width minus delay reaches +23.4 ps against 20, and
   it moves with placement.
-- The comparator decides 3.3 to 7.3 mV late against unloaded copies of its inputs (design review case 20).
-  Nearly all of it is the half centring unit on the held side's load, which gives code 0 its width. Three rows
-  of the crossings configuration miss, this one among them.
-- The stretch noise row reads 20.6 ps at ss_cold against 20. It gates nothing.
-- CI took 38 minutes on commit e705f8a, over the specification's 30-minute aim, and is longer now that the
-  bottom-code search runs settled four-frame decks. Its present time is not measured yet (`doc/ci_time.rst`).
+- The comparator decides 3.3 to 7.3 mV late against unloaded copies of its inputs on its own bench at tt,
+  ss_cold and ff_hot, and 5.51 mV at the crossings' worst, ss, -20 C, 1.7 V with low R and C (design review
+  case 20). Nearly all of it is the half centring unit on the held side's load, which gives code 0 its width.
+  Three rows of the crossings configuration miss, this one among them.
+- The stretch noise row reads 20.42 ps at ss_cold against 20. It gates nothing.
+- CI took 102 minutes on commit 111c768, over the specification's 30-minute aim, most of the added time in
+  the bottom-code search's settled four-frame decks (`doc/ci_time.rst`).
 
 The design's history is in `doc/design_notes.rst`, the error budget with the measured spread in
 `doc/error_budget.rst`, the reviews with the test that covers each finding in `doc/design_review.rst`, and
