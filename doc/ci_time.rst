@@ -250,4 +250,22 @@ the run folders' files, the 33 channel runs and the three linearity runs ended a
 minutes after the rows started. signoff started bottom_codes after the channel runs, at 02:22, and it ended at
 03:10: its three corners ran up to six decks each beside the model, code-density and terminal-voltage benches,
 a load of 20 to 23 on the 8 cores, and for its last 16 minutes it ran alone. The search is now the longest
-bench and the last to end.
+bench and the last to end. The benches' spans in that run, from the first to the last write in each run
+folder (the rows started at 01:40):
+
+================== ============== ===============================================
+bench              span           runs
+================== ============== ===============================================
+noise              01:40          three corners, under a minute
+linearity          01:40 to 02:09 three corners
+channel            01:40 to 02:22 three corners and 30 mismatch samples at tt
+power              02:14 to 02:21 tt
+code_density       02:15 to 02:44 three corners, each with its fit
+flow, gate_level   02:21 to 02:33 the routed logic and its three corners
+model              02:21 to 02:49 tt, three channel decks and the fit
+terminal_voltages  02:28 to 02:54 three corners
+bottom_codes       02:22 to 03:10 three corners, four or five steps each
+================== ============== ===============================================
+
+The CPU-minutes of each bench in this run were not measured: neither signoff's report nor the run logs hold
+CPU time, and the run was not wrapped in a per-bench timer.
