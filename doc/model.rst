@@ -57,9 +57,10 @@ the line's V at that charge time. Voff there also takes in how far a short charg
 line. A CHARGE pulse under about 0.1 ns reaches the switch as a runt and holds nothing, so the short charges
 lie close together there. The shortest, 0.02 ns, stands for a photon at the falling STOP. Where strobes
 decide low at every short charge, the last of them gets its threshold there, and the earlier ones give no
-point, since the table holds one Voff a level and an earlier strobe, with VREF lower, decides no sooner. The first strobes' Voff
-points are where the model gets the width of code 0 and of the codes just above it. Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose
-and the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
+point, since the table holds one Voff a level and an earlier strobe, with VREF lower, decides no sooner. The
+first strobes' Voff points are where the model gets the width of code 0 and of the codes just above it.
+Where the latch disagrees with the preamplifier, the threshold is put on the strobe that the latch chose and
+the fit prints a note. At tt this happens for stage 2 at 9.5 ns, where the preamplifier output is within a
 few mV of zero at the deciding strobe.
 
 The rounds are laid out as the channel's 160-edge frames leave a stage. Each stage run first releases its stage
@@ -164,8 +165,8 @@ At tt the model's code 0 lies within the transistors' ranges. At ss_cold and ff_
 and on transistors stage 2's code 0 ends about 0.02 ns before stage 1's at every corner, which the fit's
 one-stage runs do not show. The fit reads short charges down to 0.02 ns, which hold nothing, so a channel
 whose code 0 is missing shows it in the model too: the last strobe that decides low at every short charge
-gets its threshold at the shortest one. Before that rule, with the comparator's whole centring unit, the model gave code
-0 a DNL of −0.26 at tt while stage 2 of the settled channel had no code 0.
+gets its threshold at the shortest one. Before that rule, with the comparator's whole centring unit, the model
+gave code 0 a DNL of −0.26 at tt while stage 2 of the settled channel had no code 0.
 
 Agreement with the channel
 --------------------------
@@ -183,9 +184,10 @@ channel, 2  7        24       42       60       78       97       114
 model, 2    6        24       42       60       78       96       114
 =========== ======== ======== ======== ======== ======== ======== ========
 
-Three conversions differ by one code, each with the channel one code higher. Stage 2 at 15.06 ns starts its
-conversion while stage 1 is charged for the next photon at edge 1 of the same frame, so the charge spans the
-pair's unpark at edge 4 (design review case 31). The stage 1 column is 15.0584 ns and stage 2's 15.0571 ns.
+The delay row gives stage 1's delays; stage 2's at 15.06 ns is 15.057 ns. Three conversions differ by one
+code, each with the channel one code higher. Stage 2 at 15.06 ns starts its conversion while stage 1 is charged
+for the next photon at edge 1 of the same frame, so the charge spans the pair's unpark at edge 4 (design
+review case 31). The other two, stage 2 at 1.00 ns and stage 1 at 17.87 ns, were not looked into.
 
 The model bench runs the channel as three decks side by side, one for each group of delay pairs, with the fit
 beside them. In earlier runs that took 27.5 CPU-minutes and 10.8 minutes of wall time on a shared machine

@@ -66,8 +66,9 @@ The extracted, model, logic, flow and gate-level figures and core_fsr are from a
 clone of commit 111c768 (102 minutes, every planted fault caught), on the present circuit, whose comparator
 has half its earlier centring unit, and the schematic column is one run of `signoff sim signoff/pestac.toml
 channel power noise linearity bottom_codes --corner tt --samples 0 --schematic` on the same circuit.
-`doc/model.rst` has the codes behind the model agreement. The gate-level figures are the worst of the slow, typical and fast corners, and the flow's the worst of slow and fast with a
-5 % derate. The terminal_voltage row is the project's own, in `signoff/pestac.toml`: over a whole-channel run
+`doc/model.rst` has the codes behind the model agreement. The gate-level figures are the worst of the slow,
+typical and fast corners, and the flow's the worst of slow and fast with a 5 % derate. The terminal_voltage
+row is the project's own, in `signoff/pestac.toml`: over a whole-channel run
 from the first FRAME on, it takes for each terminal pair of each transistor the largest level held for 0.5 ns,
 so that switching overshoots at the gate drivers' and the clock buffer's outputs do not count, and it prints
 the peak beside it. The bottom_codes rows are the project's own too. In settled frames, 2 us or more into
