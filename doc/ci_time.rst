@@ -268,4 +268,5 @@ bottom_codes       02:22 to 03:10 three corners, four or five steps each
 ================== ============== ===============================================
 
 The CPU-minutes of each bench in this run were not measured: neither signoff's report nor the run logs hold
-CPU time, and the run was not wrapped in a per-bench timer.
+CPU time, and the run was not wrapped in a per-bench timer. A second run, of commit 4720d81, which changed only documents,
+took 99 minutes (5,937 s) and gave the same values in every row.
