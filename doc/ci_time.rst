@@ -267,6 +267,7 @@ terminal_voltages  02:28 to 02:54 three corners
 bottom_codes       02:22 to 03:10 three corners, four or five steps each
 ================== ============== ===============================================
 
-The CPU-minutes of each bench in this run were not measured: neither signoff's report nor the run logs hold
-CPU time, and the run was not wrapped in a per-bench timer. A second run, of commit 4720d81, which changed only documents,
-took 99 minutes (5,937 s) and gave the same values in every row.
+The CPU-minutes of each bench in this run were not measured: signoff's report gives seconds only for each
+check as a whole, the channel run's ngspice log at tt holds no CPU time, the other logs were not searched for
+it, and no bench was wrapped in a timer. A second run, of commit 4720d81, which changed only documents, took
+99 minutes (5,937 s) and gave the same values in every row.

@@ -216,10 +216,9 @@ signoff/pestac.toml channel power noise linearity bottom_codes --corner tt --sam
 circuit. The code widths come from the bottom_codes bench, whose search finds each code edge within 0.02 ns.
 Function and the bottom codes are judged on the extracted core. The schematic core is about 3 % steeper,
 because the reference's ratio trim was sized on the extraction, which leaves its function figure 0.06 LSB
-inside the limit. Open and listed in the pending list: the
-gate-level code errors (two photons 0.2 ns after a falling STOP that read 127 at the slow corner, because the
-routed CHARGE_REF rises late, design review case 32), the routed CHARGE width at the slow corner, and the
-stretch noise row at ss_cold.
+inside the limit. Open and listed in the pending list: the gate-level code errors (two photons 0.2 ns after a
+falling STOP that read 127 at the slow corner, because the routed CHARGE_REF rises late, design review case
+32), the routed CHARGE width at the slow corner, and the stretch noise row at ss_cold.
 
 INL and DNL
 -----------
